@@ -1,0 +1,19 @@
+FoyRMS loop, 10 kHz sine
+.include spice/foyrms.spice
+.include benches/ports.inc
+.param irms=20u
+
+VDD VDD 0 {vdd}
+VLOAD VLOAD 0 {vdd}
+XDUT VDD 0 IIN I0 EN IRMS foyrms
+IIN 0 IINX sin(0 {irms*sqrt(2)} 10k 0 0 0)
+VIINS IINX IINS 0
+II0 0 I0S 5u
+VEN ENS 0 pwl(0 0 10u 0 10.01u {vdd})
+
+.option method=gear reltol=1e-4
+.control
+tran 0.5u 4m 0 0.5u
+wrdata loop_sine.txt i(VIINS) -i(VOUT)
+.endc
+.end

@@ -1,0 +1,216 @@
+"""Waveform measurements shared by the bench post scripts."""
+
+import math
+from pathlib import Path
+
+import numpy as np
+
+
+class MeasurementError(Exception):
+    pass
+
+
+def read_columns(path, count):
+    """Read an ngspice wrdata file and return `count` columns of (time, value) pairs as arrays.
+
+    wrdata writes the scale before every vector, so a file of n vectors has 2n columns.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: no such file")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        fields = line.split()
+        if not fields:
+            continue
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise MeasurementError(f"{path}:{number}: not a number in {line!r}") from None
+        if len(values) != 2 * count:
+            raise MeasurementError(f"{path}:{number}: {len(values)} columns, expected {2 * count}")
+        rows.append(values)
+    if len(rows) < 2:
+        raise MeasurementError(f"{path}: no data")
+    data = np.array(rows)
+    time = data[:, 0]
+    if np.any(np.diff(time) < 0):
+        raise MeasurementError(f"{path}: scale is not monotonic")
+    return time, [data[:, 2 * k + 1] for k in range(count)]
+
+
+def _check_window(time, start, stop):
+    if stop <= start:
+        raise MeasurementError(f"empty window {start}..{stop}")
+    if start < time[0] - 1e-15 or stop > time[-1] + 1e-15:
+        raise MeasurementError(f"window {start}..{stop} outside the run {time[0]}..{time[-1]}")
+
+
+def window_mean(time, value, start, stop):
+    """Time average of a piecewise-linear waveform over [start, stop]."""
+    _check_window(time, start, stop)
+    grid = np.union1d(time[(time > start) & (time < stop)], [start, stop])
+    samples = np.interp(grid, time, value)
+    return float(np.trapezoid(samples, grid) / (stop - start))
+
+
+def window_rms(time, value, start, stop):
+    """RMS of a piecewise-linear waveform over [start, stop], with numpy on a fine grid."""
+    _check_window(time, start, stop)
+    grid = np.union1d(time[(time > start) & (time < stop)], [start, stop])
+    fine = np.linspace(start, stop, max(20001, 4 * len(grid)))
+    fine = np.union1d(fine, grid)
+    samples = np.interp(fine, time, value)
+    return float(math.sqrt(np.trapezoid(samples**2, fine) / (stop - start)))
+
+
+def period_average(time, value, period, stop, periods=1):
+    """Mean over the whole periods ending at `stop`."""
+    if periods < 1:
+        raise MeasurementError("need at least one period")
+    return window_mean(time, value, stop - periods * period, stop)
+
+
+def period_averages(time, value, period, start, stop):
+    """Mean of every whole period from `start` up to `stop`: (ends, means)."""
+    count = int(math.floor((stop - start) / period + 1e-9))
+    if count < 1:
+        raise MeasurementError("window holds no whole period")
+    ends = start + period * np.arange(1, count + 1)
+    means = np.array([window_mean(time, value, end - period, end) for end in ends])
+    return ends, means
+
+
+def error_pct(measured, reference):
+    """Signed error of `measured` against `reference`, in %."""
+    if reference == 0:
+        raise MeasurementError("reference is zero")
+    return 100.0 * (measured - reference) / reference
+
+
+def settling_error_pct(measured, final):
+    """Distance of `measured` from `final`, in % of final, as a magnitude."""
+    return abs(error_pct(measured, final))
+
+
+def overshoot_pct(means, initial, final):
+    """Largest excursion of period means beyond `final`, in % of the step size.
+
+    A rising step looks above final, a falling step below it. Returns 0 for no overshoot.
+    """
+    step = final - initial
+    if step == 0:
+        raise MeasurementError("step has zero size")
+    means = np.asarray(means, dtype=float)
+    if means.size == 0:
+        raise MeasurementError("no period means")
+    beyond = (means - final) / step
+    return float(max(0.0, beyond.max()) * 100.0)
+
+
+def dc_transfer_error_fs(iin, isq, divisor):
+    """Worst |Isq - Iin^2/(8 Id)| for |Iin| <= 2 Id, in % of full scale Id/2."""
+    iin = np.asarray(iin, dtype=float)
+    isq = np.asarray(isq, dtype=float)
+    if divisor <= 0:
+        raise MeasurementError("divisor must be positive")
+    inside = np.abs(iin) <= 2 * divisor * (1 + 1e-9)
+    if not inside.any():
+        raise MeasurementError("no point within twice the divisor")
+    ideal = iin[inside] ** 2 / (8 * divisor)
+    return float(np.max(np.abs(isq[inside] - ideal)) / (divisor / 2) * 100.0)
+
+
+def reversal_fs(iin, isq, divisor):
+    """Largest fall of Isq as |Iin| rises, each sign of Iin apart, in % of Id/2."""
+    iin = np.asarray(iin, dtype=float)
+    isq = np.asarray(isq, dtype=float)
+    if divisor <= 0:
+        raise MeasurementError("divisor must be positive")
+    worst = 0.0
+    for side in (iin >= 0, iin <= 0):
+        if np.count_nonzero(side) < 2:
+            raise MeasurementError("sweep does not cover both signs of Iin")
+        order = np.argsort(np.abs(iin[side]), kind="stable")
+        curve = isq[side][order]
+        fall = np.maximum.accumulate(curve) - curve
+        worst = max(worst, float(fall.max()))
+    return worst / (divisor / 2) * 100.0
+
+
+def worst_magnitude(values):
+    """The value of largest magnitude, returned as a magnitude."""
+    values = list(values)
+    if not values:
+        raise MeasurementError("no values")
+    return max(abs(float(v)) for v in values)
+
+
+def worst_signed(values):
+    """The value of largest magnitude, with its sign."""
+    values = list(values)
+    if not values:
+        raise MeasurementError("no values")
+    return max((float(v) for v in values), key=abs)
+
+
+def corner_frequency(frequency, gain):
+    """First frequency where the gain falls 3 dB below its low-frequency value."""
+    frequency = np.asarray(frequency, dtype=float)
+    gain = np.asarray(gain, dtype=float)
+    if gain[0] <= 0:
+        raise MeasurementError("low-frequency gain is not positive")
+    level = gain[0] / math.sqrt(2)
+    below = np.nonzero(gain < level)[0]
+    if below.size == 0:
+        raise MeasurementError("gain never falls 3 dB in the sweep")
+    k = below[0]
+    if k == 0:
+        raise MeasurementError("gain is already 3 dB down at the first point")
+    x0, x1 = math.log(frequency[k - 1]), math.log(frequency[k])
+    y0, y1 = gain[k - 1], gain[k]
+    return float(math.exp(x0 + (level - y0) * (x1 - x0) / (y1 - y0)))
+
+
+CMIM_FF_PER_UM2 = 1.5
+
+
+def cmim_total_pf(netlist):
+    """Sum of the cap_cmim instances of a netlist at the typical 1.5 fF/um2."""
+    netlist = Path(netlist)
+    if not netlist.is_file():
+        raise MeasurementError(f"{netlist}: no such file")
+    total = 0.0
+    found = 0
+    for line in netlist.read_text().splitlines():
+        fields = line.split("$")[0].split(";")[0].split()
+        if not fields or fields[0].startswith("*") or "cap_cmim" not in fields:
+            continue
+        params = dict(field.split("=", 1) for field in fields if "=" in field)
+        try:
+            width = _spice_number(params["w"])
+            length = _spice_number(params["l"])
+        except KeyError:
+            raise MeasurementError(f"{netlist}: cap_cmim without w or l: {line!r}") from None
+        total += width * length * 1e12 * CMIM_FF_PER_UM2 * 1e-3
+        found += 1
+    if not found:
+        raise MeasurementError(f"{netlist}: no cap_cmim")
+    return total
+
+
+_SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+def _spice_number(text):
+    text = text.strip().lower()
+    for suffix in sorted(_SUFFIXES, key=len, reverse=True):
+        if text.endswith(suffix):
+            try:
+                return float(text[: -len(suffix)]) * _SUFFIXES[suffix]
+            except ValueError:
+                break
+    try:
+        return float(text)
+    except ValueError:
+        raise MeasurementError(f"not a SPICE number: {text!r}") from None

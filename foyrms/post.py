@@ -1,0 +1,157 @@
+"""Post scripts of the FoyRMS benches: python3 -m foyrms.post BENCH.
+
+Each reads the waveforms that its deck wrote in $SIGNOFF_DIR and prints figures as "name = value".
+"""
+
+import os
+import sys
+from pathlib import Path
+
+from foyrms import measure
+
+PERIOD = 100e-6
+RAMP = 20e-3
+LPF_NETLIST = Path("spice/foyrms_lpf.spice")
+
+# The core's Isq copy is 1:11, one unit more than the loop's nominal 1:10, to take out the
+# measured square-law excess. The quotient is judged at the scale the loop uses it.
+LOOP_SCALE = 10.0
+
+
+def run_dir():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise measure.MeasurementError("SIGNOFF_DIR is not set")
+    return Path(folder)
+
+
+def settled_rms_error(time, stimulus, output, periods=10):
+    """Output averaged over the last whole periods against the applied stimulus's RMS."""
+    stop = time[-1]
+    start = stop - periods * PERIOD
+    reference = measure.window_rms(time, stimulus, start, stop)
+    average = measure.window_mean(time, output, start, stop)
+    return measure.error_pct(average, reference), average, reference
+
+
+def loop_sine(folder):
+    time, (stimulus, output) = measure.read_columns(folder / "loop_sine.txt", 2)
+    error, average, reference = settled_rms_error(time, stimulus, output)
+    print(f"irms_out_ua = {average * 1e6:.5g}")
+    print(f"irms_in_ua = {reference * 1e6:.5g}")
+    print(f"error_pct = {error:.4g}")
+
+
+def sqdiv_dc(folder):
+    worst_error = []
+    worst_reversal = []
+    for divisor_ua in (2, 10, 20):
+        divisor = divisor_ua * 1e-6
+        time, (iin, drawn) = measure.read_columns(folder / f"sqdiv_dc_{divisor_ua}u.txt", 2)
+        quotient = LOOP_SCALE * drawn
+        ramps = (time >= 1e-3) & (time <= 1e-3 + RAMP) | (time >= 2e-3 + RAMP)
+        error = measure.dc_transfer_error_fs(iin[ramps], quotient[ramps], divisor)
+        reversal = measure.reversal_fs(iin[ramps], quotient[ramps], divisor)
+        zero = measure.window_mean(time, quotient, 0.5e-3, 1e-3)
+        print(f"error_fs_pct_{divisor_ua}u = {error:.4g}")
+        print(f"reversal_pct_{divisor_ua}u = {reversal:.4g}")
+        print(f"zero_na_{divisor_ua}u = {abs(zero) * 1e9:.4g}")
+        worst_error.append(error)
+        worst_reversal.append(reversal)
+    print(f"error_fs_pct = {measure.worst_magnitude(worst_error):.4g}")
+    print(f"reversal_pct = {measure.worst_magnitude(worst_reversal):.4g}")
+
+
+def lpf(folder):
+    frequency, (gain,) = measure.read_columns(folder / "lpf.txt", 1)
+    print(f"pole_hz = {measure.corner_frequency(frequency, gain):.4g}")
+    print(f"cap_pf = {measure.cmim_total_pf(LPF_NETLIST):.4g}")
+
+
+def wake(folder):
+    time, (output,) = measure.read_columns(folder / "wake.txt", 1)
+    enable = 200e-6
+    at_limit = measure.period_average(time, output, PERIOD, enable + 3e-3)
+    final = measure.period_average(time, output, PERIOD, time[-1], periods=10)
+    print(f"irms_3ms_ua = {at_limit * 1e6:.5g}")
+    print(f"irms_final_ua = {final * 1e6:.5g}")
+    print(f"error_pct = {measure.settling_error_pct(at_limit, final):.4g}")
+
+
+def startup(folder):
+    time, (output,) = measure.read_columns(folder / "startup.txt", 1)
+    settled = measure.window_mean(time, output, time[-1] - 1e-3, time[-1])
+    print(f"irms_na = {abs(settled) * 1e9:.4g}")
+
+
+def overload(folder):
+    time, (stimulus, output) = measure.read_columns(folder / "overload.txt", 2)
+    step = 2.1e-3
+    after = measure.period_average(time, output, PERIOD, step + 3e-3)
+    final = measure.period_average(time, output, PERIOD, time[-1], periods=10)
+    print(f"irms_final_ua = {final * 1e6:.5g}")
+    print(f"error_pct = {measure.settling_error_pct(after, final):.4g}")
+
+
+def loop_step(folder):
+    time, (stimulus, output) = measure.read_columns(folder / "loop_step.txt", 2)
+    worst = []
+    for start, stop in ((2.1e-3, 4.1e-3), (4.1e-3, 6.1e-3)):
+        initial = measure.period_average(time, output, PERIOD, start, periods=5)
+        final = measure.period_average(time, output, PERIOD, stop, periods=5)
+        ends, means = measure.period_averages(time, output, PERIOD, start, stop)
+        worst.append(measure.overshoot_pct(means, initial, final))
+    print(f"overshoot_up_pct = {worst[0]:.4g}")
+    print(f"overshoot_down_pct = {worst[1]:.4g}")
+    print(f"overshoot_pct = {measure.worst_magnitude(worst):.4g}")
+
+
+def powerdown(folder):
+    time, (supply, iin) = measure.read_columns(folder / "powerdown.txt", 2)
+    currents = []
+    pins = []
+    for label, stop in (("zero", 300e-6), ("plus", 600e-6), ("minus", 900e-6)):
+        current = measure.window_mean(time, supply, stop - 100e-6, stop)
+        window = (time >= stop - 100e-6) & (time <= stop)
+        pin = measure.worst_magnitude(iin[window])
+        print(f"idd_{label}_na = {abs(current) * 1e9:.4g}")
+        print(f"iin_{label}_mv = {pin * 1e3:.4g}")
+        currents.append(current)
+        pins.append(pin)
+    print(f"idd_na = {measure.worst_magnitude(currents) * 1e9:.4g}")
+    print(f"iin_mv = {measure.worst_magnitude(pins) * 1e3:.4g}")
+
+
+def active(folder):
+    time, (supply,) = measure.read_columns(folder / "active.txt", 1)
+    current = measure.period_average(time, supply, PERIOD, time[-1], periods=10)
+    print(f"idd_ua = {abs(current) * 1e6:.4g}")
+
+
+BENCHES = {
+    "loop_sine": loop_sine,
+    "sqdiv_dc": sqdiv_dc,
+    "lpf": lpf,
+    "wake": wake,
+    "startup": startup,
+    "overload": overload,
+    "loop_step": loop_step,
+    "powerdown": powerdown,
+    "active": active,
+}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        sys.stderr.write(f"usage: python3 -m foyrms.post {{{','.join(BENCHES)}}}\n")
+        return 2
+    try:
+        BENCHES[argv[1]](run_dir())
+    except measure.MeasurementError as error:
+        sys.stderr.write(f"{argv[1]}: {error}\n")
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
