@@ -11,9 +11,9 @@ VIINS IINX IINS 0
 II0 0 I0S 5u
 VEN ENS 0 pwl(0 0 10u 0 10.01u {vdd})
 
-.option method=gear reltol=1e-4
 .control
 tran 0.5u 4m 0 0.5u
-wrdata loop_sine.txt i(VIINS) -i(VOUT)
+let iout = -i(VOUT)
+wrdata loop_sine.txt i(VIINS) iout
 .endc
 .end

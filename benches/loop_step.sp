@@ -13,6 +13,7 @@ VEN ENS 0 pwl(0 0 100u 0 100.01u {vdd})
 
 .control
 tran 0.5u 6.1m 0 0.5u
-wrdata loop_step.txt i(VIINS) -i(VOUT)
+let iout = -i(VOUT)
+wrdata loop_step.txt i(VIINS) iout
 .endc
 .end

@@ -14,6 +14,7 @@ VEN ENS 0 pwl(0 0 100u 0 100.01u {vdd})
 
 .control
 tran 0.5u 8.1m 0 0.5u
-wrdata overload.txt i(VIINS) -i(VOUT)
+let iout = -i(VOUT)
+wrdata overload.txt i(VIINS) iout
 .endc
 .end

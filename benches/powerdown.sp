@@ -12,6 +12,7 @@ VEN ENS 0 0
 
 .control
 tran 1u 900u 0 1u
-wrdata powerdown.txt -i(VDD) v(IIN)
+let idd = -i(VDD)
+wrdata powerdown.txt idd v(IIN)
 .endc
 .end

@@ -35,7 +35,8 @@ foreach divisor 2u 10u 20u
   alterparam idiv = $divisor
   reset
   tran 10u 42m 0 10u
-  wrdata sqdiv_dc_$divisor.txt i(VIINA) -i(VF)
+  let isq = -i(VF)
+  wrdata sqdiv_dc_$divisor.txt i(VIINA) isq
 end
 .endc
 .end
