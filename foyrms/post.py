@@ -122,6 +122,26 @@ def powerdown(folder):
     print(f"iin_mv = {measure.worst_magnitude(pins) * 1e3:.4g}")
 
 
+HEADROOM_COLUMNS = ("p1c", "p2c", "qc", "refc", "rmsc", "div2c", "divc", "qcc", "nbc", "m4", "pg", "m2", "qo")
+MARGIN_DEVICES = ("p1c", "p2c", "qc", "refc", "rmsc", "div2c", "divc", "qcc", "nbc", "m4", "pg")
+
+
+def headroom(folder):
+    """Least VDS - VDSAT over the last ten whole periods: every cascode and the V2 source, then M2 and the F sink."""
+    time, columns = measure.read_columns(folder / "headroom.txt", len(HEADROOM_COLUMNS) + 2)
+    margins, node_f, output = columns[:-2], columns[-2], columns[-1]
+    stop = time[-1]
+    window = time >= stop - 10 * PERIOD
+    least = {name: float(values[window].min()) for name, values in zip(HEADROOM_COLUMNS, margins)}
+    for name in HEADROOM_COLUMNS:
+        print(f"margin_{name}_mv = {least[name] * 1e3:.4g}")
+    print(f"margin_mv = {min(least[name] for name in MARGIN_DEVICES) * 1e3:.4g}")
+    print(f"m2_margin_mv = {least['m2'] * 1e3:.4g}")
+    print(f"fsink_margin_mv = {min(least['qc'], least['qo']) * 1e3:.4g}")
+    print(f"f_min_v = {float(node_f[window].min()):.4g}")
+    print(f"irms_ua = {measure.window_mean(time, output, stop - 10 * PERIOD, stop) * 1e6:.5g}")
+
+
 def active(folder):
     time, (supply,) = measure.read_columns(folder / "active.txt", 1)
     current = measure.period_average(time, supply, PERIOD, time[-1], periods=10)
@@ -138,6 +158,7 @@ BENCHES = {
     "loop_step": loop_step,
     "powerdown": powerdown,
     "active": active,
+    "headroom": headroom,
 }
 
 

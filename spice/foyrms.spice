@@ -4,8 +4,8 @@
 XGEN VDD VSS I0 IDIV V2 NCAS PCAS PBIAS IB IFLOOR F foyrms_v2gen
 XCORE VDD VSS IIN V2 IDIV2 F NCAS PCAS PSUM foyrms_sqdiv
 XLPF VDD VSS F IF IB PG NG V2P foyrms_lpf
-XMIR VDD VSS IF IFLOOR NCAS IRMS IDIV2 IDIV NMIR NFL foyrms_mirror
-XPD VDD VSS EN I0 IIN V2 NCAS PCAS PBIAS IDIV IDIV2 PSUM F PG NG NMIR NFL V2P foyrms_pdown
+XMIR VDD VSS IF IFLOOR NCAS IRMS IDIV2 IDIV foyrms_mirror
+XPD VDD VSS EN I0 IIN V2 NCAS PCAS PBIAS IDIV IDIV2 PSUM F PG NG IF IFLOOR V2P foyrms_pdown
 
 * estimated wire loads
 * Routing between blocks is not drawn yet, so every inter-block net carries a
@@ -24,8 +24,6 @@ CW11 PBIAS VSS 40f
 CW12 PSUM VSS 40f
 CW13 PG VSS 40f
 CW14 NG VSS 40f
-CW15 NMIR VSS 40f
-CW16 NFL VSS 40f
 CW20 V2P VSS 40f
 CW17 I0 VSS 40f
 CW18 IRMS VSS 40f

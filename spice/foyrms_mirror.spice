@@ -1,46 +1,42 @@
 * FoyRMS output and divisor mirror
-.subckt foyrms_mirror VDD VSS IF IFLOOR NCAS IRMS IDIV2 IDIV NMIR NFL
+.subckt foyrms_mirror VDD VSS IF IFLOOR NCAS IRMS IDIV2 IDIV
 
 * Reference unit
-* IF and NMIR are separate pins but one node, so a short rhigh ties them. It carries gate current only.
-Xgate_link IF NMIR VSS rhigh w=1e-6 l=1e-6
 * 1 unit, L=10u, W=0.8u: W*L set by the 50 kHz gate-line pole at 0.1 uA
-Xref ref_mid NMIR VSS VSS sg13_hv_nmos w=0.8u l=10u ng=1 as=2.72e-13 ad=2.72e-13 ps=2.28e-06 pd=2.28e-06
+Xref ref_mid IF VSS VSS sg13_hv_nmos w=0.8u l=10u ng=1 as=2.72e-13 ad=2.72e-13 ps=2.28e-06 pd=2.28e-06
 * 1 cascode unit: same density as the output cascodes, so VDS matches
 Xref_cas IF NCAS ref_mid ref_mid sg13_hv_nmos w=8u l=2u ng=1 as=2.72e-12 ad=2.72e-12 ps=1.668e-05 pd=1.668e-05
 Xiso_ref_cas ref_mid VDD VSS isolbox l=8e-6 w=12e-6
 
 * IRMS output
 * 40 units: IRMS = 40 If
-Xrms rms_mid NMIR VSS VSS sg13_hv_nmos w=32u l=10u ng=40 as=1.088e-11 ad=1.088e-11 ps=9.12e-05 pd=9.12e-05
+Xrms rms_mid IF VSS VSS sg13_hv_nmos w=32u l=10u ng=40 as=1.088e-11 ad=1.088e-11 ps=9.12e-05 pd=9.12e-05
 * 40 cascode units: keeps the bottom VDS within mV of IDIV2
 Xrms_cas IRMS NCAS rms_mid rms_mid sg13_hv_nmos w=320u l=2u ng=32 as=1.088e-10 ad=1.088e-10 ps=0.00066176 pd=0.00066176
 Xiso_rms_cas rms_mid VDD VSS isolbox l=91e-6 w=14e-6
 
 * IDIV2 output
 * 40 units: 40 If
-Xdiv2 div2_mid NMIR VSS VSS sg13_hv_nmos w=32u l=10u ng=40 as=1.088e-11 ad=1.088e-11 ps=9.12e-05 pd=9.12e-05
+Xdiv2 div2_mid IF VSS VSS sg13_hv_nmos w=32u l=10u ng=40 as=1.088e-11 ad=1.088e-11 ps=9.12e-05 pd=9.12e-05
 * 2 floor units: 2f
-Xdiv2_floor div2_mid NFL VSS VSS sg13_hv_nmos w=1.6u l=10u ng=2 as=5.44e-13 ad=5.44e-13 ps=4.56e-06 pd=4.56e-06
+Xdiv2_floor div2_mid IFLOOR VSS VSS sg13_hv_nmos w=1.6u l=10u ng=2 as=5.44e-13 ad=5.44e-13 ps=4.56e-06 pd=4.56e-06
 * 40 cascode units: matches the IRMS cascode
 Xdiv2_cas IDIV2 NCAS div2_mid div2_mid sg13_hv_nmos w=320u l=2u ng=32 as=1.088e-10 ad=1.088e-10 ps=0.00066176 pd=0.00066176
 Xiso_div2_cas div2_mid VDD VSS isolbox l=91e-6 w=14e-6
 
 * IDIV output
 * 20 units: 20 If
-Xdiv div_mid NMIR VSS VSS sg13_hv_nmos w=16u l=10u ng=20 as=5.44e-12 ad=5.44e-12 ps=4.56e-05 pd=4.56e-05
+Xdiv div_mid IF VSS VSS sg13_hv_nmos w=16u l=10u ng=20 as=5.44e-12 ad=5.44e-12 ps=4.56e-05 pd=4.56e-05
 * 1 floor unit: f
-Xdiv_floor div_mid NFL VSS VSS sg13_hv_nmos w=0.8u l=10u ng=1 as=2.72e-13 ad=2.72e-13 ps=2.28e-06 pd=2.28e-06
+Xdiv_floor div_mid IFLOOR VSS VSS sg13_hv_nmos w=0.8u l=10u ng=1 as=2.72e-13 ad=2.72e-13 ps=2.28e-06 pd=2.28e-06
 * 20 cascode units: half the IDIV2 cascode
 Xdiv_cas IDIV NCAS div_mid div_mid sg13_hv_nmos w=160u l=2u ng=16 as=5.44e-11 ad=5.44e-11 ps=0.00033088 pd=0.00033088
 Xiso_div_cas div_mid VDD VSS isolbox l=47e-6 w=14e-6
 
 * Floor reference
-Xfloor_link IFLOOR NFL VSS rhigh w=1e-6 l=1e-6
-* 10 floor units: f = IFLOOR/10
-Xfloor floor_mid NFL VSS VSS sg13_hv_nmos w=8u l=10u ng=10 as=2.72e-12 ad=2.72e-12 ps=2.28e-05 pd=2.28e-05
-* 1 cascode unit: at 0.3 uA close to the output cascode density
-Xfloor_cas IFLOOR NCAS floor_mid floor_mid sg13_hv_nmos w=8u l=2u ng=1 as=2.72e-12 ad=2.72e-12 ps=1.668e-05 pd=1.668e-05
-Xiso_floor_cas floor_mid VDD VSS isolbox l=8e-6 w=12e-6
+* A plain diode: its gate sits near 0.5 V at 30 nA a unit, too low to leave a cascode room (the
+* first cut's floor cascode ran in triode); the floor is 2% of the divisor at 4 uA rms, so its
+* VDS mismatch against the outputs costs little.
+Xfloor IFLOOR IFLOOR VSS VSS sg13_hv_nmos w=8u l=10u ng=10 as=2.72e-12 ad=2.72e-12 ps=2.28e-05 pd=2.28e-05  $ 10 floor units: f = IFLOOR/10
 
 .ends foyrms_mirror

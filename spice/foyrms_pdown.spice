@@ -1,5 +1,5 @@
 * FoyRMS enable buffer and power-down switches
-.subckt foyrms_pdown VDD VSS EN I0 IIN V2 NCAS PCAS PBIAS IDIV IDIV2 PSUM F PG NG NMIR NFL V2P
+.subckt foyrms_pdown VDD VSS EN I0 IIN V2 NCAS PCAS PBIAS IDIV IDIV2 PSUM F PG NG IF IFLOOR V2P
 
 * enable buffer
 XBN1 OFF EN VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68u pd=2.68u  $ minimum-size inverter, drives switch gates only
@@ -14,8 +14,8 @@ XSV2 V2 OFF VSS VSS sg13_hv_nmos w=1u l=2u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68u p
 XSNC NCAS OFF VSS VSS sg13_hv_nmos w=1u l=2u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68u pd=2.68u
 XSQ IDIV2 OFF VSS VSS sg13_hv_nmos w=1u l=2u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68u pd=2.68u
 XSNG NG OFF VSS VSS sg13_hv_nmos w=1u l=2u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68u pd=2.68u
-XSNM NMIR OFF VSS VSS sg13_hv_nmos w=1u l=2u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68u pd=2.68u
-XSNF NFL OFF VSS VSS sg13_hv_nmos w=1u l=2u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68u pd=2.68u
+XSNM IF OFF VSS VSS sg13_hv_nmos w=1u l=2u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68u pd=2.68u
+XSNF IFLOOR OFF VSS VSS sg13_hv_nmos w=1u l=2u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68u pd=2.68u
 
 * pull-ups to VDD while off
 XSPB PBIAS ON VDD VDD sg13_hv_pmos w=1u l=2u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68u pd=2.68u  $ gate line only, long for low leakage
