@@ -31,12 +31,23 @@ VIINA IINS IIN 0
 IIN 0 IINS pwl(0 0 1m 0 {1m+tramp} {8*idiv} {2m+tramp} 0 {2m+2*tramp} {-8*idiv})
 
 .control
-foreach divisor 2u 10u 20u
-  alterparam idiv = $divisor
-  reset
-  tran 10u 42m 0 10u
-  let isq = -i(VF)
-  wrdata sqdiv_dc_$divisor.txt i(VIINA) isq
-end
+alterparam idiv = 2u
+reset
+tran 10u 42m 0 10u
+let isq = -i(VF)
+wrdata sqdiv_dc_2u.txt i(VIINA) isq
+destroy all
+alterparam idiv = 10u
+reset
+tran 10u 42m 0 10u
+let isq = -i(VF)
+wrdata sqdiv_dc_10u.txt i(VIINA) isq
+destroy all
+alterparam idiv = 20u
+reset
+tran 10u 42m 0 10u
+let isq = -i(VF)
+wrdata sqdiv_dc_20u.txt i(VIINA) isq
+destroy all
 .endc
 .end
