@@ -176,7 +176,7 @@ CMIM_FF_PER_UM2 = 1.5
 
 
 def cmim_total_pf(netlist):
-    """Sum of the cap_cmim instances of a netlist at the typical 1.5 fF/um2."""
+    """Sum of the cap_cmim instances of a netlist (area times m) at the typical 1.5 fF/um2."""
     netlist = Path(netlist)
     if not netlist.is_file():
         raise MeasurementError(f"{netlist}: no such file")
@@ -192,7 +192,8 @@ def cmim_total_pf(netlist):
             length = _spice_number(params["l"])
         except KeyError:
             raise MeasurementError(f"{netlist}: cap_cmim without w or l: {line!r}") from None
-        total += width * length * 1e12 * CMIM_FF_PER_UM2 * 1e-3
+        multiplier = _spice_number(params.get("m", "1"))
+        total += multiplier * width * length * 1e12 * CMIM_FF_PER_UM2 * 1e-3
         found += 1
     if not found:
         raise MeasurementError(f"{netlist}: no cap_cmim")
