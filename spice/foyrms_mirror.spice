@@ -11,7 +11,8 @@ Xiso_ref_cas ref_mid VDD VSS isolbox l=8e-6 w=12e-6
 * IRMS output
 * 40 units: IRMS = 40 If
 Xrms rms_mid IF VSS VSS sg13_hv_nmos w=32u l=10u ng=40 as=1.088e-11 ad=1.088e-11 ps=9.12e-05 pd=9.12e-05
-* 40 cascode units: keeps the bottom VDS within mV of IDIV2
+* 40 cascode units of W=8u L=2u, drawn as 32 fingers of 10u: same current density as the
+* reference cascode, so the bottom VDS tracks the reference and IDIV2 within mV
 Xrms_cas IRMS NCAS rms_mid rms_mid sg13_hv_nmos w=320u l=2u ng=32 as=1.088e-10 ad=1.088e-10 ps=0.00066176 pd=0.00066176
 Xiso_rms_cas rms_mid VDD VSS isolbox l=91e-6 w=14e-6
 
@@ -20,7 +21,7 @@ Xiso_rms_cas rms_mid VDD VSS isolbox l=91e-6 w=14e-6
 Xdiv2 div2_mid IF VSS VSS sg13_hv_nmos w=32u l=10u ng=40 as=1.088e-11 ad=1.088e-11 ps=9.12e-05 pd=9.12e-05
 * 2 floor units: 2f
 Xdiv2_floor div2_mid IFLOOR VSS VSS sg13_hv_nmos w=1.6u l=10u ng=2 as=5.44e-13 ad=5.44e-13 ps=4.56e-06 pd=4.56e-06
-* 40 cascode units: matches the IRMS cascode
+* 40 cascode units of W=8u L=2u (32 fingers of 10u): matches the IRMS cascode
 Xdiv2_cas IDIV2 NCAS div2_mid div2_mid sg13_hv_nmos w=320u l=2u ng=32 as=1.088e-10 ad=1.088e-10 ps=0.00066176 pd=0.00066176
 Xiso_div2_cas div2_mid VDD VSS isolbox l=91e-6 w=14e-6
 
@@ -29,7 +30,7 @@ Xiso_div2_cas div2_mid VDD VSS isolbox l=91e-6 w=14e-6
 Xdiv div_mid IF VSS VSS sg13_hv_nmos w=16u l=10u ng=20 as=5.44e-12 ad=5.44e-12 ps=4.56e-05 pd=4.56e-05
 * 1 floor unit: f
 Xdiv_floor div_mid IFLOOR VSS VSS sg13_hv_nmos w=0.8u l=10u ng=1 as=2.72e-13 ad=2.72e-13 ps=2.28e-06 pd=2.28e-06
-* 20 cascode units: half the IDIV2 cascode
+* 20 cascode units of W=8u L=2u (16 fingers of 10u): half the IDIV2 cascode, same density
 Xdiv_cas IDIV NCAS div_mid div_mid sg13_hv_nmos w=160u l=2u ng=16 as=5.44e-11 ad=5.44e-11 ps=0.00033088 pd=0.00033088
 Xiso_div_cas div_mid VDD VSS isolbox l=47e-6 w=14e-6
 
