@@ -1,0 +1,96 @@
+Design review
+=============
+
+The plan of FoyRMS went through a review before any block was built, and a second review of the plan
+added two cases later. This table holds our own record of each case: what fails without the fix, how
+much it matters, what we built, and which bench, row or run covers it. Figures are from the schematic
+at typical unless a corner is named, and come from
+``signoff sim signoff/foyrms.toml BENCH --corner CORNER`` or the whole ``signoff run``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 10 30 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix in the design
+     - Covered by
+   * - R1
+     - The floor f entered IDIV but not IDIV2, so Isq carried 2f and the loop settled near 8f with
+       zero input.
+     - Breaks startup_zero.
+     - The output mirror sinks f on IDIV and 2f on IDIV2 from one floor diode (Xdiv_floor,
+       Xdiv2_floor). IRMS carries no floor.
+     - startup_zero at every corner (0.002 nA at typical). The planted fault drop_double_floor is
+       not caught by startup_zero, because ICOMP masks the fault's excess at F. It is listed as a
+       miss.
+   * - R2
+     - The core sizing contradicted itself, and the quadratic gain in moderate inversion is well
+       above the square law.
+     - Breaks rms_corners at 4 uA and dc_transfer at small divisors.
+     - One sizing rule, the largest overdrive with V2 at most 2.35 V at slow_cold. The deviation was
+       measured first (see the design failures). The Isq copy is 1:11 and ICOMP is 20 nA into F.
+     - sqdiv_dc at 2, 10 and 20 uA at every corner. dc_transfer is missed (17.5% of full scale at
+       2 uA) and listed. loop_sine at 4 uA reads -3.71% at typical.
+   * - R3
+     - The current directions did not close, and the sink at F had no room at slow_cold.
+     - Breaks headroom and accuracy at 40 uA.
+     - The filter's current invertor is PMOS, referenced to VDD. An NMOS unit group sinks IRMS,
+       IDIV2 and IDIV, and IDIV turns round in one PMOS (XPT) that feeds the V2 stack.
+     - The headroom bench prints the margin of the sink at F (205.5 mV at typical) beside the
+       locked figure, whose row is judged at slow_cold.
+   * - R4
+     - The invertor's offset was not budgeted.
+     - Thin margin on rms_mismatch and startup_zero.
+     - The invertor pair and its copy are three series segments of 15u/10u each (450 um2 a device),
+       and the subtract mirror is 2 x 90u/10u.
+     - rms_mismatch, 30 samples at typical, 1.59% sigma, missed and listed. The invertor offset is
+       not printed on its own yet.
+   * - R5
+     - Cutting I0 in series let the bench's source drive the pin far above VDD in power-down.
+     - Breaks the wake and start-up benches.
+     - I0 is shunted to VSS in power-down (XSI0).
+     - wake and startup keep I0 on throughout and print the I0 pin voltage before EN rises
+       (8.1 mV at typical).
+   * - R6
+     - The mismatch budget summed to 1.35% against 1.5%, too close for a 30-sample estimate.
+     - Thin margin on rms_mismatch.
+     - The turnaround is 200u/4u (800 um2). The four constant-sum devices are 15u/10u (150 um2),
+       short of the 400 um2 the review asks for, because the same rule sets their overdrive.
+     - rms_mismatch is missed at 1.59% sigma and listed. The 300-sample run outside CI has not been
+       run yet.
+   * - R7
+     - The summing PMOS diode sat too low for M2 to stay saturated at slow_cold.
+     - Likely breaks accuracy at 40 uA, slow_cold.
+     - The summing diode is 320u/2u, cascoded, for an overdrive near 0.15 V at the 60 uA peak.
+     - The headroom bench prints M2's margin beside the locked figure (829 mV at typical).
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 10 30 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix in the design
+     - Covered by
+   * - 1
+     - The squarer's own gain error breaks the DC transfer row at a 2 uA divisor, and a fixed
+       ICOMP at F cannot correct it.
+     - Breaks dc_transfer.
+     - The case held. A 1:11 Isq copy scales a correction with the quotient. A correction inside
+       the squarer that vanishes at Iin = 0 is not built yet.
+     - sqdiv_dc at 2, 10 and 20 uA, each against its own Id/2. Still open and listed.
+   * - 2
+     - A sensed current that keeps flowing in power-down turns M1 and M3 on.
+     - Breaks powerdown_current.
+     - The case held for the plan. An NMOS clamp from IIN to VSS (XSIN) is on while EN is low.
+     - powerdown runs with Iin at 0, +20 and -20 uA and prints the largest supply current
+       (0.96 nA at typical) and the IIN voltage (at most 15.8 mV).
