@@ -41,8 +41,9 @@ First review
      - Breaks headroom and accuracy at 40 uA.
      - The filter's current invertor is PMOS, referenced to VDD. An NMOS unit group sinks IRMS,
        IDIV2 and IDIV, and IDIV turns round in one PMOS (XPT) that feeds the V2 stack.
-     - The headroom bench prints the margin of the sink at F (205.5 mV at typical) beside the
-       locked figure, whose row is judged at slow_cold.
+     - The headroom bench prints the margin of the sink at F beside the locked figure, at
+       slow_cold and 40 uA rms. It reads 85 mV there, with F no lower than 0.79 V. The headroom
+       row is missed (-76 mV on the Isq diode cascode) and listed.
    * - R4
      - The invertor's offset was not budgeted.
      - Thin margin on rms_mismatch and startup_zero.
@@ -67,7 +68,8 @@ First review
      - The summing PMOS diode sat too low for M2 to stay saturated at slow_cold.
      - Likely breaks accuracy at 40 uA, slow_cold.
      - The summing diode is 320u/2u, cascoded, for an overdrive near 0.15 V at the 60 uA peak.
-     - The headroom bench prints M2's margin beside the locked figure (829 mV at typical).
+     - The headroom bench prints M2's margin beside the locked figure, 115 mV at slow_cold and
+       40 uA rms.
 
 Second review
 -------------
@@ -93,4 +95,4 @@ Second review
      - Breaks powerdown_current.
      - The case held for the plan. An NMOS clamp from IIN to VSS (XSIN) is on while EN is low.
      - powerdown runs with Iin at 0, +20 and -20 uA and prints the largest supply current
-       (0.96 nA at typical) and the IIN voltage (at most 15.8 mV).
+       (20.7 nA at fast_hot, where the row is judged) and the IIN voltage (at most 19.8 mV).
