@@ -33,7 +33,7 @@ at 36.2 nA and loop_sine at 4 uA rms read +6.69%, against 0.002 nA and -3.71% wi
 
 ## The planted R1 fault is not caught
 
-With the doubled floor dropped from IDIV2 (tests/faults/drop_double_floor.patch), the output with
+With the doubled floor dropped from IDIV2 (tests/cases/drop_double_floor.patch), the output with
 zero input still settles at 1.6 nA at fast_hot, far below 200 nA
 (`signoff run signoff/foyrms.toml --only faults`). ICOMP sources 20 nA into F, more than the fault's
 excess there (2f/11, about 5.5 nA), so the loop sits at zero with or without the floor. The miss is
