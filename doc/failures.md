@@ -31,6 +31,18 @@ To see how much ICOMP carries, we disconnected it in a scratch copy. At typical,
 at 36.2 nA and loop_sine at 4 uA rms read +6.69%, against 0.002 nA and -3.71% with ICOMP in place
 (the startup bench and `loop_sine --at irms=4u`).
 
+We also tried moving the correction into the divisor, in a scratch copy. ICOMP was removed, and
+v2gen sourced Ic = 0.5 uA into the V2 stack (25 PMOS units of the bias line) and sank 2Ic = 1 uA
+from IDIV2 (two units of the I0 diode), so the offset cancels at Iin = 0 and the R1 slip would show
+at zero input. The loop moved little (4 uA rms: -3.46% typical, -6.47% slow_cold, +0.45% fast_hot),
+but startup_zero broke at 262 nA at fast_hot (145 nA at typical, 79 nA at slow_cold), so we did not
+keep it. The core's own output at Iin = 0 grows with the divisor (66, 154 and 167 nA at divisors of
+2, 10 and 20 uA at typical, in the sqdiv_dc bench), and raising the divisor at zero input exposes it.
+The likely cause, not yet shown by a run of its own, is the drain voltage of M2 and M3, which sit
+near PSUM while the generator's devices sit at one VGS. That offset is also 6.7% of full scale in
+the DC transfer at a 2 uA divisor, so the squarer's own cascoding comes before any further
+correction.
+
 ## The planted R1 fault is not caught
 
 With the doubled floor dropped from IDIV2 (tests/cases/drop_double_floor.patch), the output with
