@@ -20,8 +20,6 @@ VI0A I0S I0 0
 II0 0 I0S 5u
 
 .control
-op
-print -i(VOUT)
 ac dec 40 10 1meg
 let gain = mag(i(VOUT))/40
 wrdata lpf.txt gain

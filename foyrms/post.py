@@ -123,7 +123,7 @@ def powerdown(folder):
 
 
 HEADROOM_COLUMNS = ("p1c", "p2c", "qc", "refc", "rmsc", "div2c", "divc", "qcc", "nbc", "m4", "pg", "m2", "qo")
-MARGIN_DEVICES = ("p1c", "p2c", "qc", "refc", "rmsc", "div2c", "divc", "qcc", "nbc", "m4", "pg")
+MARGIN_DEVICES = HEADROOM_COLUMNS[:-2]
 
 
 def headroom(folder):
