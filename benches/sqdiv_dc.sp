@@ -5,13 +5,12 @@ FoyRMS squarer/divider DC transfer
 .param tramp=20m
 
 VDD VDD 0 {vdd}
-XGEN VDD 0 I0 IDIV V2 NCAS PCAS PBIAS IB IFLOOR ICOMP foyrms_v2gen
+XGEN VDD 0 I0 IDIV V2 NCAS PCAS PBIAS IB IFLOOR IDIV2 foyrms_v2gen
 XCORE VDD 0 IIN V2 IDIV2 F NCAS PCAS PSUM foyrms_sqdiv
 
-* bias block terminations: the filter's bias and the floor reference as loads, ICOMP aside
+* bias block terminations: the filter's bias and the floor reference as loads
 VIB IB 0 {vdd-1.2}
 XFL IFLOOR IFLOOR 0 0 sg13_hv_nmos w=2u l=10u ng=1 as=6.8e-13 ad=6.8e-13 ps=4.68u pd=4.68u
-VCOMP ICOMP 0 1.2
 
 * divisor and twice the divisor from bench sources
 IDIVS IDIV 0 {idiv}

@@ -25,31 +25,33 @@ First review
      - Breaks startup_zero.
      - The output mirror sinks f on IDIV and 2f on IDIV2 from one floor diode (Xdiv_floor,
        Xdiv2_floor). IRMS carries no floor.
-     - startup_zero at every corner (0.002 nA at typical). The planted fault drop_double_floor is
-       not caught by startup_zero, because ICOMP masks the fault's excess at F. It is listed as a
-       miss.
+     - startup_zero at every corner (96 nA at typical, 148 nA at fast_hot). The planted fault
+       drop_double_floor, which removes the 2f units, fails startup_zero.
    * - R2
      - The core sizing contradicted itself, and the quadratic gain in moderate inversion is well
        above the square law.
      - Breaks rms_corners at 4 uA and dc_transfer at small divisors.
      - One sizing rule, the largest overdrive with V2 at most 2.35 V at slow_cold. The deviation was
-       measured first (see the design failures). The Isq copy is 1:11 and ICOMP is 20 nA into F.
-     - sqdiv_dc at 2, 10 and 20 uA at every corner. dc_transfer is missed (17.5% of full scale at
-       2 uA) and listed. loop_sine at 4 uA reads -3.71% at typical.
+       measured first (see the design failures). The Isq copy is 1:11, M3 is cascoded, and the
+       core runs at Id + Ic with 2Ic more on IDIV2 (Ic = 0.25 uA). The plan's fixed ICOMP into F
+       was built first and then removed.
+     - sqdiv_dc at 2, 10 and 20 uA at every corner. dc_transfer is missed (5.1% of full scale at
+       typical, 7.9% at fast_hot) and listed. loop_sine at 4 uA reads -0.46%, -2.20% and +1.79%
+       at typical, slow_cold and fast_hot.
    * - R3
      - The current directions did not close, and the sink at F had no room at slow_cold.
      - Breaks headroom and accuracy at 40 uA.
      - The filter's current invertor is PMOS, referenced to VDD. An NMOS unit group sinks IRMS,
        IDIV2 and IDIV, and IDIV turns round in one PMOS (XPT) that feeds the V2 stack.
      - The headroom bench prints the margin of the sink at F beside the locked figure, at
-       slow_cold and 40 uA rms. It reads 85 mV there, with F no lower than 0.79 V. The headroom
-       row is missed (-76 mV on the Isq diode cascode) and listed.
+       slow_cold and 40 uA rms. It reads 74 mV there, with F no lower than 0.79 V. The headroom
+       row is missed (-79 mV on the Isq diode cascode) and listed.
    * - R4
      - The invertor's offset was not budgeted.
      - Thin margin on rms_mismatch and startup_zero.
      - The invertor pair and its copy are three series segments of 15u/10u each (450 um2 a device),
        and the subtract mirror is 2 x 90u/10u.
-     - rms_mismatch, 30 samples at typical, 1.59% sigma, missed and listed. The invertor offset is
+     - rms_mismatch, 30 samples at typical, 2.04% sigma, missed and listed. The invertor offset is
        not printed on its own yet.
    * - R5
      - Cutting I0 in series let the bench's source drive the pin far above VDD in power-down.
@@ -62,13 +64,13 @@ First review
      - Thin margin on rms_mismatch.
      - The turnaround is 200u/4u (800 um2). The four constant-sum devices are 15u/10u (150 um2),
        short of the 400 um2 the review asks for, because the same rule sets their overdrive.
-     - rms_mismatch is missed at 1.59% sigma and listed. The 300-sample run outside CI has not been
+     - rms_mismatch is missed at 2.04% sigma and listed. The 300-sample run outside CI has not been
        run yet.
    * - R7
      - The summing PMOS diode sat too low for M2 to stay saturated at slow_cold.
      - Likely breaks accuracy at 40 uA, slow_cold.
      - The summing diode is 320u/2u, cascoded, for an overdrive near 0.15 V at the 60 uA peak.
-     - The headroom bench prints M2's margin beside the locked figure, 115 mV at slow_cold and
+     - The headroom bench prints M2's margin beside the locked figure, 111 mV at slow_cold and
        40 uA rms.
 
 Second review
@@ -87,9 +89,11 @@ Second review
      - The squarer's own gain error breaks the DC transfer row at a 2 uA divisor, and a fixed
        ICOMP at F cannot correct it.
      - Breaks dc_transfer.
-     - The case held. A 1:11 Isq copy scales a correction with the quotient. A correction inside
-       the squarer that vanishes at Iin = 0 is not built yet.
-     - sqdiv_dc at 2, 10 and 20 uA, each against its own Id/2. Still open and listed.
+     - The case held. ICOMP at F is gone. The core runs at Id + Ic while IDIV2 carries 2Ic more,
+       so the correction vanishes at Iin = 0 and scales with the quotient, and M3's cascode
+       removes half the core's own output at zero input.
+     - sqdiv_dc at 2, 10 and 20 uA, each against its own Id/2. The worst error fell from 23.6% to
+       7.9% of full scale, but the row is still missed and listed.
    * - 2
      - A sensed current that keeps flowing in power-down turns M1 and M3 on.
      - Breaks powerdown_current.

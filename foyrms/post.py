@@ -122,7 +122,7 @@ def powerdown(folder):
     print(f"iin_mv = {measure.worst_magnitude(pins) * 1e3:.4g}")
 
 
-HEADROOM_COLUMNS = ("p1c", "p2c", "qc", "refc", "rmsc", "div2c", "divc", "qcc", "nbc", "m4", "pg", "m2", "qo")
+HEADROOM_COLUMNS = ("p1c", "p2c", "qc", "refc", "rmsc", "div2c", "divc", "qcc", "nbc", "m4", "pg", "m3c", "m2", "qo")
 MARGIN_DEVICES = HEADROOM_COLUMNS[:-2]
 
 

@@ -5,7 +5,9 @@
 XM1 IIN IIN VSS VSS sg13_hv_nmos w=15u l=10u ng=2 as=5.1e-12 ad=5.1e-12 ps=31.36u pd=31.36u  $ matches the V2 stack, largest Vov with V2 <= 2.35 V at slow_cold
 XM2 PSUM V2 IIN IIN sg13_hv_nmos w=15u l=10u ng=2 as=5.1e-12 ad=5.1e-12 ps=31.36u pd=31.36u  $ same as M1, body on source
 XISO2 IIN VDD VSS isolbox l=12e-6 w=26e-6  $ isolated p-well of M2
-XM3 PSUM IIN VSS VSS sg13_hv_nmos w=15u l=10u ng=2 as=5.1e-12 ad=5.1e-12 ps=31.36u pd=31.36u  $ copies I1 into the sum
+XM3 M3D IIN VSS VSS sg13_hv_nmos w=15u l=10u ng=2 as=5.1e-12 ad=5.1e-12 ps=31.36u pd=31.36u  $ copies I1 into the sum
+XM3C PSUM V2 M3D M3D sg13_hv_nmos w=15u l=10u ng=2 as=5.1e-12 ad=5.1e-12 ps=31.36u pd=31.36u  $ as M2 at I1, holds M3's drain at V2 - VGS1, equal to M1's at Iin = 0
+XISO3C M3D VDD VSS isolbox l=12e-6 w=26e-6  $ isolated p-well of M3C
 
 * summing mirror, S = I1 + I2
 XP1 SUMS PSUM VDD VDD sg13_hv_pmos w=320u l=2u ng=32 as=1.088e-10 ad=1.088e-10 ps=661.76u pd=661.76u  $ Vov near 0.15 V at the 60 uA peak keeps M2 saturated

@@ -1,5 +1,5 @@
 * FoyRMS V2 generator and bias block
-.subckt foyrms_v2gen VDD VSS I0 IDIV V2 NCAS PCAS PBIAS IBLPF IFLOOR ICOMP
+.subckt foyrms_v2gen VDD VSS I0 IDIV V2 NCAS PCAS PBIAS IBLPF IFLOOR ICORR
 
 * I0 reference diode
 XN0 I0 I0 VSS VSS sg13_hv_nmos w=10u l=10u ng=10 as=3.4e-12 ad=3.4e-12 ps=26.8u pd=26.8u  $ 10 units of 1/10, 0.5 uA each, I0 near 1 V
@@ -20,9 +20,15 @@ XPC PCAS PCAS VDD VDD sg13_hv_pmos w=1.7u l=10u ng=1 as=5.78e-13 ad=5.78e-13 ps=
 XNB BLPFS I0 VSS VSS sg13_hv_nmos w=1u l=10u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68u pd=2.68u  $ 1 unit, 0.5 uA
 XNBC IBLPF NCAS BLPFS VSS sg13_hv_nmos w=2u l=2u ng=1 as=6.8e-13 ad=6.8e-13 ps=4.68u pd=4.68u  $ cascode, pin can fall to 1.0 V
 
-* floor and compensation sources
+* floor source
 XPF IFLOOR PBIAS VDD VDD sg13_hv_pmos w=15u l=10u ng=15 as=5.1e-12 ad=5.1e-12 ps=40.2u pd=40.2u  $ 15 units, 0.3 uA
-XPI ICOMP PBIAS VDD VDD sg13_hv_pmos w=1u l=10u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68u pd=2.68u  $ 1 unit, I0/250 = 20 nA
+
+* divisor offset
+* The core runs at Id + Ic and IDIV2 carries 2Ic more, so the offset cancels at Iin = 0 while it
+* trims the square-law excess in proportion to the quotient.
+XNI1 IDIV I0 ni VSS sg13_hv_nmos w=1u l=10u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68u pd=2.68u  $ two stacked units of the I0 diode, Ic = 0.25 uA
+XNI2 ni I0 VSS VSS sg13_hv_nmos w=1u l=10u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68u pd=2.68u
+XNI3 ICORR I0 VSS VSS sg13_hv_nmos w=1u l=10u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68u pd=2.68u  $ one unit, 2Ic = 0.5 uA out of IDIV2
 
 * divisor turnaround
 XPT IDIV IDIV VDD VDD sg13_hv_pmos w=200u l=4u ng=20 as=6.8e-11 ad=6.8e-11 ps=413.6u pd=413.6u  $ wide for low VSD,sat, L=4u for low lambda, W*L 800 um2

@@ -10,8 +10,8 @@ no branch conducts, and the macro wakes within 3 ms.
 
 ```
  EN ──► pdown ──► clamps on every bias net, shunt on I0 and IIN
- I0 ──► v2gen ──► NCAS, PCAS, IBLPF, IFLOOR, ICOMP
-                    ▲ IDIV = Irms/2 + f (PMOS turnaround)
+ I0 ──► v2gen ──► NCAS, PCAS, IBLPF, IFLOOR, and 2Ic out of IDIV2
+                    ▲ IDIV = Irms/2 + f (PMOS turnaround, plus Ic inside)
                     │ V2
  IIN ──► sqdiv ◄────┘                  Isq/11 out of F            If = Irms/40
           │ ◄── IDIV2 = Irms + 2f ──────────────► lpf ─────────────────► mirror ──► IRMS
@@ -28,9 +28,13 @@ no branch conducts, and the macro wakes within 3 ms.
 | foyrms_pdown | enable buffer and power-down switches |
 
 The top level is spice/foyrms.spice (pins VDD VSS IIN I0 EN IRMS). Each block is a hand-written
-SPICE subcircuit in spice/, and each bench is a plain ngspice deck in benches/. The quotient copy is
-1:11, one unit above the loop's nominal 1:10, to take out part of the square-law excess, so the
-sqdiv_dc bench judges the quotient at the loop's scale of 10 times the drawn copy.
+SPICE subcircuit in spice/, and each bench is a plain ngspice deck in benches/.
+
+The core works in moderate inversion at small divisors, where its quadratic gain runs high. Two
+corrections take most of that out, and both vanish at zero input. The quotient copy is 1:11, one
+unit above the loop's nominal 1:10, so the sqdiv_dc bench judges the quotient at the loop's scale of
+10 times the drawn copy. And the core runs at Id + Ic (Ic = 0.25 uA from I0) while IDIV2 carries 2Ic
+more, which lowers the gain most where Id is small.
 
 ## Results
 
@@ -40,21 +44,21 @@ their best figures, in signoff/pending.
 
 | row | limit | typical | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|
-| RMS error, 10 kHz sine, 4 uA rms | within 5% | -3.71% | -5.93% | -0.60% | missed at slow_cold |
-| RMS error, 10 kHz sine, 20 uA rms | within 5% | +0.58% | -0.11% | +1.02% | met |
-| RMS error, 10 kHz sine, 40 uA rms | within 5% | -0.14% | -0.47% | -0.32% | met |
-| RMS error mismatch sigma, 20 uA rms, 30 samples | at most 1.5% | 1.59% | | | missed |
-| DC transfer, worst over 2, 10 and 20 uA divisors | at most 2% FS | 17.5% | 12.8% | 23.6% | missed |
-| Clip reversal up to 8 times the divisor | at most 0.1% FS | 0.041% | 0.031% | 0.052% | met |
-| Saturation margin at 40 uA rms | at least 150 mV | | -76 mV | | missed |
+| RMS error, 10 kHz sine, 4 uA rms | within 5% | -0.46% | -2.20% | +1.79% | met |
+| RMS error, 10 kHz sine, 20 uA rms | within 5% | +0.53% | +0.22% | +0.07% | met |
+| RMS error, 10 kHz sine, 40 uA rms | within 5% | -0.48% | -0.44% | -2.54% | met |
+| RMS error mismatch sigma, 20 uA rms, 30 samples | at most 1.5% | 2.04% | | | missed |
+| DC transfer, worst over 2, 10 and 20 uA divisors | at most 2% FS | 5.10% | 2.97% | 7.94% | missed |
+| Clip reversal up to 8 times the divisor | at most 0.1% FS | 0.018% | 0.016% | 0.022% | met |
+| Saturation margin at 40 uA rms | at least 150 mV | | -79 mV | | missed |
 | Filter pole | 1 to 3 kHz | 1695 Hz | 1164 Hz | 2568 Hz | met |
 | Filter capacitance | at most 150 pF | 145.1 pF | | | met |
-| Wake-up, distance from final at 3 ms | at most 5% | 2e-9% | 2.5e-5% | 2.3e-5% | met |
-| Start-up with zero input | at most 200 nA | 0.002 nA | 0.002 nA | 1.3 nA | met |
-| Overload recovery, 3 ms after the step | at most 5% | 2e-8% | 2.5e-5% | 2.4e-5% | met |
-| Loop step overshoot | at most 5% | 0.0004% | 0.00003% | 0.0003% | met |
-| Power-down supply current | at most 200 nA | | | 20.7 nA | met |
-| Active supply current | at most 250 uA | 79.4 uA | | | met |
+| Wake-up, distance from final at 3 ms | at most 5% | 1e-5% | 6e-6% | 5e-5% | met |
+| Start-up with zero input | at most 200 nA | 96 nA | 81 nA | 148 nA | met |
+| Overload recovery, 3 ms after the step | at most 5% | 6e-6% | 9e-6% | 4e-5% | met |
+| Loop step overshoot | at most 5% | 0.0001% | 0.0003% | 0.0005% | met |
+| Power-down supply current | at most 200 nA | | | 21.1 nA | met |
+| Active supply current | at most 250 uA | 80.4 uA | | | met |
 
 The Verilog-A model, the drawn core and its extraction are not built yet.
 

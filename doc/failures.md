@@ -20,37 +20,54 @@ gave this quadratic gain excess at Iin = 2·Id.
 The output at Iin = 0 was 58, 126 and 145 nA at typical. The excess grows with the quotient, so the
 plan's constant +0.45 uA on IRMS does not describe it, and a fixed ICOMP at F cannot cancel it in the
 DC transfer. The cause is the V2 limit of 2.35 V at slow_cold, which caps the overdrive, while the
-constant-sum law is exact only in strong inversion.
+constant-sum law is exact only in strong inversion. These are the attempts on the DC transfer row
+so far. The first and third figures are from a whole `signoff run signoff/foyrms.toml`.
 
-So far the Isq output copy is 1:11, one unit more than the loop's nominal 1:10, which scales the
-correction with the quotient, and ICOMP (20 nA from I0) stays at F. The dc_transfer row is still
-missed, at 17.5% of full scale with a 2 uA divisor at typical, and is listed in signoff/pending. A
-correction inside the squarer is the next step.
+| attempt | typical | slow_cold | fast_hot | kept |
+|---|---|---|---|---|
+| 1:11 Isq copy, ICOMP = 20 nA into F | 17.5% | 12.8% | 23.6% | replaced |
+| as above, ICOMP replaced by a divisor offset Ic = 0.5 uA | | | | no |
+| M3 cascoded, divisor offset Ic = 0.25 uA, 1:11 copy | 5.10% | 2.97% | 7.94% | yes |
 
-To see how much ICOMP carries, we disconnected it in a scratch copy. At typical, startup then settled
-at 36.2 nA and loop_sine at 4 uA rms read +6.69%, against 0.002 nA and -3.71% with ICOMP in place
-(the startup bench and `loop_sine --at irms=4u`).
+The second attempt was a scratch copy run with single benches. v2gen sourced 0.5 uA into the V2
+stack and sank 1 uA from IDIV2, so the offset cancels at Iin = 0 and a fault on the floor would
+show at zero input. The loop moved little (at 4 uA rms, -3.46% typical, -6.47% slow_cold and +0.45%
+fast_hot), but startup_zero broke at 262 nA at fast_hot. The core's own output at Iin = 0 grew with
+the divisor (66, 154 and 167 nA at divisors of 2, 10 and 20 uA at typical), and raising the divisor
+at zero input exposed it. M3's drain sat at PSUM, by hand estimate about 1.2 V above the drain of
+M1, so its copy of I1 ran high through channel-length modulation. By the same estimate M2's drain is
+within about 0.1 V of the generator's matching device, so M2 was left as it is.
 
-We also tried moving the correction into the divisor, in a scratch copy. ICOMP was removed, and
-v2gen sourced Ic = 0.5 uA into the V2 stack (25 PMOS units of the bias line) and sank 2Ic = 1 uA
-from IDIV2 (two units of the I0 diode), so the offset cancels at Iin = 0 and the R1 slip would show
-at zero input. The loop moved little (4 uA rms: -3.46% typical, -6.47% slow_cold, +0.45% fast_hot),
-but startup_zero broke at 262 nA at fast_hot (145 nA at typical, 79 nA at slow_cold), so we did not
-keep it. The core's own output at Iin = 0 grows with the divisor (66, 154 and 167 nA at divisors of
-2, 10 and 20 uA at typical, in the sqdiv_dc bench), and raising the divisor at zero input exposes it.
-The likely cause, not yet shown by a run of its own, is the drain voltage of M2 and M3, which sit
-near PSUM while the generator's devices sit at one VGS. That offset is also 6.7% of full scale in
-the DC transfer at a 2 uA divisor, so the squarer's own cascoding comes before any further
-correction.
+The third attempt is the design now. M3 has a cascode (XM3C) matched to the core with its gate on
+V2, which holds M3's drain at V2 − VGS1, equal to M1's at Iin = 0. In a scratch copy with ICOMP
+still in place, this alone took the DC transfer to 12.6%, 9.8% and 15.8% at typical, slow_cold and
+fast_hot, and halved the zero-input output at a 2 uA divisor (34.5 nA at typical). Then ICOMP was removed and v2gen sinks
+Ic = 0.25 uA from the turnaround (two stacked units of the I0 diode) and 2Ic = 0.5 uA from IDIV2 (one
+unit), so the core runs at Id + Ic and the offset cancels at Iin = 0. Its effect scales with the
+quotient. The loop at 4 uA rms now reads -0.46%, -2.20% and +1.79% at the three corners, against
+-3.71%, -5.93% and -0.60% before, and startup_zero settles at 96, 81 and 148 nA. The zero-input
+output that is left (49, 24 and 75 nA at a 2 uA divisor) and the rest of the moderate-inversion
+excess keep the DC transfer row unmet, and it stays listed in signoff/pending.
 
-## The planted R1 fault is not caught
+Before the third attempt, disconnecting ICOMP in a scratch copy showed how much it carried. At
+typical, startup settled at 36.2 nA and loop_sine at 4 uA rms read +6.69%, against 0.002 nA and
+-3.71% with ICOMP in place.
+
+## The planted R1 fault was not caught while ICOMP stood
 
 With the doubled floor dropped from IDIV2 (tests/cases/drop_double_floor.patch), the output with
-zero input still settles at 1.6 nA at fast_hot, far below 200 nA
-(`signoff run signoff/foyrms.toml --only faults`). ICOMP sources 20 nA into F, more than the fault's
-excess there (2f/11, about 5.5 nA), so the loop sits at zero with or without the floor. The miss is
-listed in signoff/pending. We do not change the design to catch it. It should be caught once ICOMP
-gives way to a correction inside the squarer.
+zero input settled at 1.6 nA at fast_hot, far below 200 nA. ICOMP sourced 20 nA into F, more than
+the fault's excess there (2f/11, about 5.5 nA), so the loop sat at zero with or without the floor.
+We did not change the design to catch the fault. It is caught now because ICOMP gave way, for the
+accuracy reasons above, to the divisor offset of the third attempt, which cancels at zero input
+(`signoff run signoff/foyrms.toml --only faults`).
+
+## A mismatch sample stalled at start-up
+
+With M3's cascode and the divisor offset in place, one of the 30 mismatch samples of loop_sine
+stopped with 'timestep too small' in an isolbox diode of the output mirror, 18 us after EN rose.
+Rerun by hand with `chgtol=1e-16`, with `gmin=1e-13` or with a 0.2 us step limit, it finished. The
+configuration's [spice] options carry `chgtol=1e-16`.
 
 ## False operating point in a DC sweep
 
