@@ -3,7 +3,7 @@ CONFIG := signoff/foyrms.toml
 CORNER := typical
 BENCH := loop_sine
 
-.PHONY: all test sim signoff loop ci clean
+.PHONY: all test sim signoff loop mismatch ci clean
 
 all: test signoff
 
@@ -17,6 +17,10 @@ sim:
 # the loop at typical, 20 uA rms
 loop:
 	signoff sim $(CONFIG) loop_sine --corner typical --at irms=20u --samples 0
+
+# 300 mismatch seeds at 20 uA rms, typical: too long for CI, its result is in the design failures
+mismatch:
+	signoff sim $(CONFIG) loop_sine --corner typical --at irms=20u --samples 300
 
 signoff:
 	signoff run $(CONFIG)

@@ -64,8 +64,8 @@ First review
      - Thin margin on rms_mismatch.
      - The turnaround is 200u/4u (800 um2). The four constant-sum devices are 15u/10u (150 um2),
        short of the 400 um2 the review asks for, because the same rule sets their overdrive.
-     - rms_mismatch is missed at 2.04% sigma and listed. The 300-sample run outside CI has not been
-       run yet.
+     - rms_mismatch is missed at 2.04% sigma over 30 seeds and listed. The 300-sample run outside
+       CI gave 1.83% over the 298 seeds that finished (see the design failures).
    * - R7
      - The summing PMOS diode sat too low for M2 to stay saturated at slow_cold.
      - Likely breaks accuracy at 40 uA, slow_cold.

@@ -78,5 +78,6 @@ The tests:
     python3 -m pytest -q tests
 
 `make sim BENCH=NAME CORNER=NAME` runs one bench at one corner, `make signoff` runs the whole
-sign-off, and `.ci/run` is what CI runs. The design failures met so far are in doc/failures.md, and
+sign-off, `make mismatch` runs the 300-seed mismatch record that is too long for CI, and `.ci/run`
+is what CI runs. The design failures met so far are in doc/failures.md, and
 the review of the plan with its cases is in doc/design_review.rst.

@@ -67,7 +67,23 @@ accuracy reasons above, to the divisor offset of the third attempt, which cancel
 With M3's cascode and the divisor offset in place, one of the 30 mismatch samples of loop_sine
 stopped with 'timestep too small' in an isolbox diode of the output mirror, 18 us after EN rose.
 Rerun by hand with `chgtol=1e-16`, with `gmin=1e-13` or with a 0.2 us step limit, it finished. The
-configuration's [spice] options carry `chgtol=1e-16`.
+configuration's [spice] options carry `chgtol=1e-16`, and the 30 seeds of the sign-off all finish
+with it. The stall is not cured, though. In the 300-sample run below, 2 seeds (268 and 276) still
+stopped the same way in isolbox diodes, and adding `gmin=1e-13` moved the stall to 3 other seeds
+(42, 127 and 147) rather than removing it, so gmin was left out. Both stalled seeds of the first set
+finished when rerun with a 0.2 us step limit. A stalled run is reported by signoff as a run with
+no value, never as a pass.
+
+## Mismatch sigma above the limit
+
+The 300-sample run of loop_sine at 20 uA rms, typical
+(`signoff sim signoff/foyrms.toml loop_sine --corner typical --at irms=20u --samples 300`), gave a
+sigma of 1.83% over the 298 seeds that finished, with a mean of +0.75% and extremes of -4.82% and
++6.66%. The design before M3's cascode and the divisor offset gave 1.83% over 298 seeds as well, so
+the change did not move the spread. The 30-seed figures of the sign-off (1.59% before, 2.04% now)
+lie on either side of it, as a 30-sample estimate with about 13% relative spread would. The budget
+in the plan was 1.15%. The four constant-sum devices are 150 um2 each, short of the 400 um2 that the
+budget assumes, and the row stays listed until the mismatch is broken down by device.
 
 ## False operating point in a DC sweep
 
