@@ -25,9 +25,9 @@ XPF IFLOOR PBIAS VDD VDD sg13_hv_pmos w=15u l=10u ng=15 as=5.1e-12 ad=5.1e-12 ps
 
 * divisor offset
 * The core runs at Id + Ic and IDIV2 carries 2Ic more, so the offset cancels at Iin = 0 while it
-* trims the square-law excess in proportion to the quotient.
+* lowers the quotient's gain most where Id is small, as the square-law excess needs.
 XNI1 IDIV I0 ni VSS sg13_hv_nmos w=1u l=10u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68u pd=2.68u  $ two stacked units of the I0 diode, Ic = 0.25 uA
-XNI2 ni I0 VSS VSS sg13_hv_nmos w=1u l=10u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68u pd=2.68u
+XNI2 ni I0 VSS VSS sg13_hv_nmos w=1u l=10u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68u pd=2.68u  $ lower unit of the stack
 XNI3 ICORR I0 VSS VSS sg13_hv_nmos w=1u l=10u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68u pd=2.68u  $ one unit, 2Ic = 0.5 uA out of IDIV2
 
 * divisor turnaround
