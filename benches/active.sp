@@ -15,6 +15,7 @@ VEN ENS 0 pwl(0 0 10u 0 10.01u {vdd})
 
 .control
 tran 0.5u 3m 0 0.5u
-wrdata active.txt -i(VDD)
+let idd = -i(VDD)
+wrdata active.txt idd
 .endc
 .end

@@ -15,6 +15,7 @@ tran 1u 5m 0 1u
 meas tran i0_pin_v find v(I0) at=99u
 let i0_pin_mv = i0_pin_v*1000
 print i0_pin_mv
-wrdata startup.txt -i(VOUT)
+let iout = -i(VOUT)
+wrdata startup.txt iout
 .endc
 .end

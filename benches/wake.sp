@@ -16,6 +16,7 @@ tran 0.5u 7.2m 0 0.5u
 meas tran i0_pin_v find v(I0) at=199u
 let i0_pin_mv = i0_pin_v*1000
 print i0_pin_mv
-wrdata wake.txt -i(VOUT)
+let iout = -i(VOUT)
+wrdata wake.txt iout
 .endc
 .end
