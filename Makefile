@@ -3,7 +3,7 @@ CONFIG := signoff/foyrms.toml
 CORNER := typical
 BENCH := loop_sine
 
-.PHONY: all test sim signoff loop mismatch mismatch-split crossings ci clean layout layout-png extract lvs-standin kit-rules
+.PHONY: all test sim signoff loop mismatch mismatch-split crossings ci clean layout layout-png extract lvs-standin kit-rules model datasheet
 
 all: test signoff
 
@@ -39,8 +39,21 @@ crossings: extract
 	done; \
 	exit $$status
 
-signoff:
+signoff: model
 	signoff run $(CONFIG)
+
+# the Verilog-A model, compiled for ngspice's OSDI
+model: build/model/foyrms.osdi
+
+build/model/foyrms.osdi: model/foyrms.va
+	mkdir -p build/model
+	openvaf $< -o $@
+
+# the datasheet's plots, from runs at the three corners (about half an hour on 8 cores)
+datasheet: model layout-png extract
+	python3 -m venv build/plotenv
+	build/plotenv/bin/pip install --quiet numpy matplotlib
+	build/plotenv/bin/python doc/plots.py
 
 ci:
 	.ci/run

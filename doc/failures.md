@@ -270,3 +270,29 @@ core it reads 160.6 mV at slow_cold, the same as the schematic.
 The patch of the drop_double_floor fault named the single IDIV2 output device of the mirror, which
 became two series segments, so it no longer applied to the netlist. It was written again against
 the segmented mirror and still fails startup_zero (`signoff run signoff/foyrms.toml --only faults`).
+
+## Model fit stuck in a false minimum
+
+The first fit of the squarer/divider law started the simplex at the ideal law and, at the 10 uA
+divisor at typical, stopped at a gain of 1.44 with the knee at 3.2 divisors, 14% of the divisor
+away from the transistors inside three divisors. The knee and a soft ceiling can trade one for the
+other, and the simplex wandered along that valley. The fit now starts from a grid: the knee on a
+grid with zero and gain by linear least squares below the ceilings, then knee, ceiling and
+sharpness of each polarity on a grid, and only then the simplex on all eight.
+
+## One ceiling shape for both polarities
+
+With a fixed soft ceiling (fourth-power blend) shared by both polarities, the fit missed the
+transistors by up to 8% of the divisor inside three divisors at fast_hot and by up to 2.5% at
+typical. The transfer flattens sharply at about 35 uA of quotient at typical (19 uA at slow_cold),
+while at fast_hot the positive side rolls off early and softly and the negative side runs on to 53
+uA. Each polarity now has its own knee, ceiling and sharpness. The fit's worst error inside three
+divisors is then 0.2 to 0.7% of the divisor at typical, 0.1 to 2.1% at slow_cold and 0.4 to 2.9%
+at fast_hot (20 uA divisor), from the sqdiv_dc results of the extracted core.
+
+## Model decks ran without the model
+
+A backreference in the replacement text of the model deck (NDUT \1) was written out literally, so
+the deck held a device with a node named "\1" and no macro at all. ngspice ran it without an error
+and the sweep read -100% at every level. The deck builder now writes the model's instance line in
+full, and a test checks it.
