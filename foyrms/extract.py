@@ -19,8 +19,8 @@ BLOCK_DECKS = {
 }
 DIVISORS_UA = (2, 10, 20)
 
-# Design ratios that the fit leaves alone: the quotient is judged at a tenth of the loop's scale
-# and the 1:11 remainder copy takes IDIV2 at 10/11 of it.
+# Design ratios that the fit leaves alone: with the 1:11 remainder copy judged at the loop's scale
+# of ten, IDIV2 enters the quotient at 10/11, and so does the keep-alive.
 COPY = 10.0 / 11.0
 KEEP_ALIVE = 0.44e-6
 
@@ -31,7 +31,6 @@ MIRROR_WINDOW = 0.2e-3
 
 # Weight of points beyond three divisors: the sine of the loop stays below 2.83.
 CLIP_WEIGHT = 0.25
-
 
 LEAF_CELL = re.compile(r"spice/foyrms_\w+\.spice")
 
@@ -94,7 +93,7 @@ def nelder_mead(cost, start, step, iterations=4000, tolerance=1e-14):
 
 
 def fit_squarer(iin, quotient, divisor, ic):
-    """Zero, gain, and the knee and ceiling of each polarity from a DC transfer at one divisor.
+    """Zero, gain, and knee, ceiling and sharpness of each polarity from a DC transfer at one divisor.
 
     The ceilings are returned as reciprocals in 1/A.
     """
@@ -118,7 +117,7 @@ def fit_squarer(iin, quotient, divisor, ic):
         residual = (quotient - law(iin, idc, *unpack(theta))) / scale
         return float(np.sum(weight * residual * residual))
 
-    # Start: knee on a grid with zero and gain by linear least squares, below the ceilings
+    # common knee on a grid, zero and gain by least squares below the ceilings
     positive = iin > 0
     below = np.where(positive, quotient < 0.6 * quotient[positive].max(),
                      quotient < 0.6 * quotient[~positive].max())
@@ -133,7 +132,7 @@ def fit_squarer(iin, quotient, divisor, ic):
             best = (error, zero, gain, knee)
     _, zero, gain, knee = best
 
-    # knee and ceiling of each polarity on a grid, zero and gain held
+    # knee, ceiling and sharpness of each polarity on a grid
     knees, ceilings, sharps = [], [], []
     for side in (positive, ~positive):
         trials = [(k, c, n) for k in np.geomspace(2, 200, 21) for c in [0.0, *np.geomspace(0.01, 10, 21) / scale]

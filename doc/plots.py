@@ -1,0 +1,349 @@
+"""Generates the datasheet's plots and the figures it quotes, run from the project's root."""
+
+import math
+import os
+import re
+import shutil
+import signal
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from foyrms import extract, measure, model, post  # noqa: E402
+
+OUT = ROOT / "build/datasheet"
+DOC = ROOT / "doc"
+CORES = 6
+CORNERS = ("typical", "slow_cold", "fast_hot")
+COLOURS = {"typical": "tab:green", "slow_cold": "tab:blue", "fast_hot": "tab:red"}
+
+DIVISOR_UA = 10
+LEVELS_UA = (2, 2.5, 3, 4, 5, 6, 8, 10, 15, 20, 30, 40)
+TRANSISTOR_LEVELS_UA = (4, 20, 40)
+CHECK_HZ = 1e3
+FREQUENCIES = sorted({float(f"{frequency:.3g}") for frequency in np.geomspace(20, 100e3, 20)} | {CHECK_HZ})
+SWEEP_RMS = 20e-6
+LIMIT_PCT = 5
+STRETCH_PCT = 10
+ENABLE = 200e-6
+WAKE_AT = 3e-3
+
+
+class Failure(Exception):
+    pass
+
+
+RUNS = []
+
+
+# sign-off runs
+
+class Run:
+    """One signoff sim command in the background, in its own folder under build/datasheet."""
+
+    def __init__(self, config, bench, corners, cores, *options):
+        self.bench = bench
+        # Each run gets its own --out folder, so that a sign-off run started by hand meanwhile cannot collide.
+        self.out = OUT / "runs" / f"{config}.{bench}"
+        self.folder = self.out / "spec" / bench
+        self.cores = cores
+        self.command = ["signoff", "sim", f"signoff/{config}.toml", bench, "--corner", ",".join(corners),
+                        "-j", str(cores), "--out", str(self.out.relative_to(ROOT)), *options]
+        self.log = OUT / f"{config}.{bench}.log"
+        self.started = time.time()
+        with self.log.open("w") as handle:
+            self.process = subprocess.Popen(self.command, cwd=ROOT, stdout=handle, stderr=subprocess.STDOUT,
+                                            start_new_session=True)
+        RUNS.append(self)
+
+    def stop(self):
+        if self.process.poll() is None:
+            os.killpg(self.process.pid, signal.SIGTERM)
+            self.process.wait()
+
+    def finish(self, needed):
+        """Wait, then insist on every needed file from this run: signoff also exits 1 on a missed row."""
+        code = self.process.wait()
+        text = " ".join(self.command)
+        print(f"{text}: exit {code} after {(time.time() - self.started) / 60:.1f} min", file=sys.stderr)
+        missing = [path for path in needed if not path.is_file() or path.stat().st_mtime < self.started]
+        if missing:
+            names = ", ".join(str(path.relative_to(ROOT)) for path in missing)
+            raise Failure(f"{text} exited {code} without writing {names}, see {self.log.relative_to(ROOT)}")
+        if code != 0:
+            print(f"note: {self.bench} missed a row (exit {code}), its waveforms are complete", file=sys.stderr)
+
+
+def loop_folder(run, corner, level_ua):
+    return run.folder / f"{corner}_irms_{level_ua}u"
+
+
+def logged(path, name):
+    if not path.is_file():
+        raise Failure(f"{path.relative_to(ROOT)}: no such file")
+    match = re.search(rf"^{name} = (\S+)\s*$", path.read_text(), re.MULTILINE)
+    if not match:
+        raise Failure(f"{path.relative_to(ROOT)}: no '{name} = ' line")
+    return float(match.group(1))
+
+
+def waveform(path, count, until):
+    """Columns of a wrdata file that must reach `until` seconds."""
+    time_axis, values = measure.read_columns(path, count)
+    if time_axis[-1] < until * (1 - 1e-6):
+        raise Failure(f"{path.relative_to(ROOT)}: ends at {time_axis[-1] * 1e3:.4g} ms, short of {until * 1e3:.4g} ms")
+    return time_axis, values
+
+
+# model decks
+
+def model_level(corner, level_ua):
+    card, header = OUT / corner / "foyrms_fit.model", OUT / corner / "header.spice"
+    folder = OUT / corner / f"level_{level_ua:g}u"
+    folder.mkdir(parents=True, exist_ok=True)
+    text = model.loop_deck(header, card, level_ua * 1e-6, model=card, stop=6e-3)
+    return model.loop_error(model.run_loop(folder, "loop", text))[0]
+
+
+def model_frequency(frequency):
+    card, header = OUT / "typical/foyrms_fit.model", OUT / "typical/header.spice"
+    folder = OUT / "typical" / f"frequency_{frequency:g}hz"
+    folder.mkdir(parents=True, exist_ok=True)
+    period = 1 / frequency
+    stop = max(6e-3, 40 * period)
+    step = min(period / 200, 0.5e-6)
+    stimulus = f"sin(0 {{irms*sqrt(2)}} {frequency:.6g} 0 0 0)"
+    text = model.loop_deck(header, card, SWEEP_RMS, model=card, stimulus=stimulus, stop=stop, step=step)
+
+    # Write only the last 11 periods: the whole 20 Hz run is some 4 million points.
+    text = model.substitute(model.TRANSIENT, f"tran {step:.6g} {stop:.6g} {stop - 11 * period:.6g} {step:.6g}",
+                            text, "the transient")
+    return model.loop_error(model.run_loop(folder, "loop", text), period=period)[0]
+
+
+def transistor_frequency(loop):
+    """The loop on transistors at CHECK_HZ, with the cells and core of the typical loop_sine run."""
+    folder = OUT / "typical" / f"transistors_{CHECK_HZ:g}hz"
+    folder.mkdir(parents=True, exist_ok=True)
+    period = 1 / CHECK_HZ
+    cells = loop_folder(loop, "typical", 20) / "cells.spice"
+    if not cells.is_file():
+        raise Failure(f"{cells.relative_to(ROOT)}: no such file")
+    stimulus = f"sin(0 {{irms*sqrt(2)}} {CHECK_HZ:.6g} 0 0 0)"
+    text = model.loop_deck(OUT / "typical/header.spice", cells, SWEEP_RMS, stimulus=stimulus, stop=16 * period)
+    return model.loop_error(model.run_loop(folder, "loop", text), period=period)[0]
+
+
+def lowest_passing_frequency(frequencies, errors):
+    """Frequency above which |error| stays within the limit, interpolated on a log axis."""
+    magnitude = np.abs(errors)
+    outside = np.flatnonzero(magnitude > LIMIT_PCT)
+    if outside.size == 0:
+        raise Failure(f"the model stays within {LIMIT_PCT}% down to {frequencies[0]:g} Hz, so the sweep finds no edge")
+    low = outside[-1]
+    if low == len(frequencies) - 1:
+        raise Failure(f"the model is beyond {LIMIT_PCT}% at {frequencies[-1]:g} Hz, the top of the sweep")
+    fraction = (magnitude[low] - LIMIT_PCT) / (magnitude[low] - magnitude[low + 1])
+    return 10 ** (math.log10(frequencies[low]) + fraction * math.log10(frequencies[low + 1] / frequencies[low]))
+
+
+# plots
+
+def band(axes, value, label, style="-"):
+    for sign in (1, -1):
+        axes.axhline(sign * value, color="grey", linestyle=style, linewidth=1, label=label if sign > 0 else None)
+
+
+def save(figure, name):
+    figure.tight_layout()
+    figure.savefig(DOC / name, dpi=100)
+    plt.close(figure)
+
+
+def plot_dc_transfer(transfers):
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 5), gridspec_kw={"height_ratios": [2, 1]})
+    line = np.linspace(-8, 8, 401)
+    for corner, (ratio, quotient) in transfers.items():
+        order = np.argsort(ratio)
+        top.plot(ratio[order], quotient[order], color=COLOURS[corner], label=corner)
+        inside = order[np.abs(ratio[order]) <= 2]
+        error = (quotient[inside] - ratio[inside] ** 2 / 8) / 0.5 * 100
+        bottom.plot(ratio[inside], error, color=COLOURS[corner], label=corner)
+    top.plot(line, np.where(np.abs(line) <= 4, line ** 2 / 8, np.abs(line) - 2), "k--", linewidth=1, label="ideal")
+    top.set_xlabel(f"Iin / Idiv (Idiv = {DIVISOR_UA} uA)")
+    top.set_ylabel("Isq / Idiv")
+    top.legend()
+    bottom.axhline(0, color="grey", linewidth=1)
+    bottom.set_xlabel("Iin / Idiv")
+    bottom.set_ylabel("error (% of full scale)")
+    for axes in (top, bottom):
+        axes.grid(alpha=0.3)
+    save(figure, "plot_dc_transfer.png")
+
+
+def log_axis(axes, ticks):
+    axes.set_xscale("log")
+    axes.set_xticks(ticks)
+    axes.set_xticklabels([f"{tick:g}" for tick in ticks])
+    axes.minorticks_off()
+
+
+def plot_rms_level(model_errors, transistor_errors):
+    figure, axes = plt.subplots(figsize=(6, 4))
+    for corner in CORNERS:
+        axes.plot(LEVELS_UA, model_errors[corner], color=COLOURS[corner], label=corner)
+        axes.plot(TRANSISTOR_LEVELS_UA, transistor_errors[corner], "o", color=COLOURS[corner])
+    axes.plot([], [], "k-", label="model")
+    axes.plot([], [], "ko", label="transistors")
+    band(axes, LIMIT_PCT, f"±{LIMIT_PCT} % limit")
+    band(axes, STRETCH_PCT, f"±{STRETCH_PCT} % stretch", "--")
+    log_axis(axes, [2, 3, 4, 6, 10, 20, 40])
+    axes.set_xlabel("input level (uA rms, 10 kHz sine)")
+    axes.set_ylabel("RMS error (%)")
+    axes.grid(alpha=0.3)
+    axes.legend(fontsize="small", ncol=4, loc="lower center", bbox_to_anchor=(0.5, 1))
+    save(figure, "plot_rms_level.png")
+
+
+def plot_rms_frequency(errors, transistors):
+    figure, axes = plt.subplots(figsize=(6, 4))
+    axes.plot(FREQUENCIES, errors, "o-", color=COLOURS["typical"], markersize=4, label="model, typical, 20 uA rms")
+    axes.plot([CHECK_HZ], [transistors], "kD", markersize=6, label="transistors, core extracted")
+    band(axes, LIMIT_PCT, f"±{LIMIT_PCT} % limit")
+    log_axis(axes, [20, 100, 1e3, 1e4, 1e5])
+    axes.set_xticklabels(["20", "100", "1k", "10k", "100k"])
+    axes.set_xlabel("input frequency (Hz)")
+    axes.set_ylabel("RMS error (%)")
+    axes.grid(alpha=0.3)
+    axes.legend()
+    save(figure, "plot_rms_frequency.png")
+
+
+def plot_wake(time_axis, output):
+    ends, means = measure.period_averages(time_axis, output, post.PERIOD, ENABLE, time_axis[-1])
+    figure, axes = plt.subplots(figsize=(6, 4))
+    since = (time_axis - ENABLE) * 1e3
+    axes.plot(since, output * 1e6, color="tab:blue", linewidth=0.5, alpha=0.6, label="output")
+    axes.plot((ends - ENABLE - post.PERIOD / 2) * 1e3, means * 1e6, color="black", label="period average")
+    axes.axvline(WAKE_AT * 1e3, color="grey", linestyle="--", linewidth=1, label="3 ms after enable")
+    axes.set_xlim(since[0], since[-1])
+    axes.set_xlabel("time from enable (ms)")
+    axes.set_ylabel("output current (uA)")
+    axes.grid(alpha=0.3)
+    axes.legend(loc="lower right")
+    save(figure, "plot_wake.png")
+
+
+def copy_models(sweep):
+    """The fitted card, header and ngspice init of each corner, into build/datasheet."""
+    for corner in CORNERS:
+        (OUT / corner).mkdir()
+        for name in ("foyrms_fit.model", "header.spice"):
+            shutil.copy(sweep.folder / corner / name, OUT / corner / name)
+    (OUT / "spice").mkdir()
+    shutil.copy(sweep.out / "spice/.spiceinit", OUT / "spice/.spiceinit")
+    os.environ["SPICE_USERINIT_DIR"] = str(OUT / "spice")
+
+
+def run_models(workers):
+    started = time.time()
+    with ThreadPoolExecutor(workers) as pool:
+        levels = {(corner, level): pool.submit(model_level, corner, level)
+                  for corner in CORNERS for level in LEVELS_UA}
+        frequencies = [pool.submit(model_frequency, frequency) for frequency in FREQUENCIES]
+        level_errors = {corner: [levels[corner, level].result() for level in LEVELS_UA] for corner in CORNERS}
+        frequency_errors = [run.result() for run in frequencies]
+    print(f"model decks: {len(levels) + len(frequencies)} runs on {workers} cores in "
+          f"{(time.time() - started) / 60:.1f} min", file=sys.stderr)
+    return level_errors, frequency_errors
+
+
+def dc_transfers(sqdiv):
+    divisor = DIVISOR_UA * 1e-6
+    transfers = {}
+    for corner in CORNERS:
+        path = sqdiv.folder / corner / f"sqdiv_dc_{DIVISOR_UA}u.txt"
+        iin, quotient = extract.squarer_points(path, divisor)
+        if iin.size < 100 or iin.max() < 7.9 * divisor or iin.min() > -7.9 * divisor:
+            raise Failure(f"{path.relative_to(ROOT)}: the ramps do not reach eight divisors")
+        transfers[corner] = (iin / divisor, quotient / divisor)
+    return transfers
+
+
+def ripple(path):
+    """Peak-to-peak output over the last input period, in uA and in % of its mean."""
+    time_axis, (_, output) = waveform(path, 2, 4e-3)
+    last = time_axis >= time_axis[-1] - post.PERIOD
+    swing = output[last].max() - output[last].min()
+    mean = measure.window_mean(time_axis, output, time_axis[-1] - post.PERIOD, time_axis[-1])
+    return [("ripple_ua", swing * 1e6), ("ripple_pct", 100 * swing / mean)]
+
+
+def main():
+    shutil.rmtree(OUT, ignore_errors=True)
+    OUT.mkdir(parents=True)
+
+    # sign-off runs, one command per bench
+    levels = ",".join(f"{level}u" for level in TRANSISTOR_LEVELS_UA)
+    loop = Run("foyrms", "loop_sine", CORNERS, 3, "--at", f"irms={levels}", "--samples", "0")
+    sweep = Run("foyrms", "model_sweep", CORNERS, 1)
+    sqdiv = Run("foyrms_sqdiv", "sqdiv_dc", CORNERS, 1)
+    wake = Run("foyrms", "wake", ["typical"], 1)
+
+    sweep.finish([sweep.folder / corner / name for corner in CORNERS for name in ("foyrms_fit.model", "header.spice")]
+                 + [sweep.out / "spice/.spiceinit"])
+    copy_models(sweep)
+    sqdiv.finish([sqdiv.folder / corner / f"sqdiv_dc_{divisor}u.txt" for corner in CORNERS for divisor in (2, 10, 20)])
+    wake.finish([wake.folder / "typical" / name for name in ("wake.txt", "post.log")])
+
+    # model decks, on the cores the transistor loop leaves
+    model_errors, frequency_errors = run_models(CORES - (loop.cores if loop.process.poll() is None else 0))
+
+    loop.finish([loop_folder(loop, corner, level) / "post.log" for corner in CORNERS for level in TRANSISTOR_LEVELS_UA]
+                + [loop_folder(loop, "typical", 20) / "loop_sine.txt"])
+    transistor_errors = {corner: [logged(loop_folder(loop, corner, level) / "post.log", "error_pct")
+                                  for level in TRANSISTOR_LEVELS_UA] for corner in CORNERS}
+    check_error = transistor_frequency(loop)
+
+    # plots
+    plot_dc_transfer(dc_transfers(sqdiv))
+    plot_rms_level(model_errors, transistor_errors)
+    plot_rms_frequency(frequency_errors, check_error)
+    wake_time, (wake_output,) = waveform(wake.folder / "typical/wake.txt", 1, 7.2e-3)
+    plot_wake(wake_time, wake_output)
+
+    # figures for the datasheet
+    figures = []
+    for corner in CORNERS:
+        for level, error in zip(LEVELS_UA, model_errors[corner]):
+            figures.append((f"model_error_pct_{corner}_{level:g}u", error))
+        for level, error in zip(TRANSISTOR_LEVELS_UA, transistor_errors[corner]):
+            figures.append((f"transistor_error_pct_{corner}_{level}u", error))
+    figures.append(("model_within_5pct_above_hz", lowest_passing_frequency(FREQUENCIES, frequency_errors)))
+    figures.append((f"model_error_pct_{CHECK_HZ:g}hz", frequency_errors[FREQUENCIES.index(CHECK_HZ)]))
+    figures.append((f"transistor_error_pct_{CHECK_HZ:g}hz", check_error))
+    figures += ripple(loop_folder(loop, "typical", 20) / "loop_sine.txt")
+    figures.append(("wake_error_3ms_pct", logged(wake.folder / "typical/post.log", "error_pct")))
+    lines = [f"{name} = {value:.4g}" for name, value in figures]
+    print("\n".join(lines))
+    (OUT / "figures.txt").write_text("\n".join(lines) + "\n")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (Failure, extract.SimulationError, measure.MeasurementError) as error:
+        sys.exit(f"plots: {error}")
+    finally:
+        for run in RUNS:
+            run.stop()

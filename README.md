@@ -51,14 +51,22 @@ There is no clocked logic in the macro. The enable path is two transistor invert
 foyrms_pdown, simulated in every bench, so no logic testbench, Icarus reset test or OpenROAD flow
 applies.
 
+The Verilog-A model, model/foyrms.va, writes the loop as its equations and is compiled by OpenVAF.
+Its parameters are never typed in: each model bench first runs the blocks at its own corner through
+the sign-off's netlist (the squarer/divider's DC transfer at 2, 10 and 20 uA divisors on the
+extracted core, the filter and mirror at six DC points, the filter's AC transfer) and fits them with
+foyrms/extract.py. model_fit compares the model with the transistor loop at typical, and
+model_sweep and model_crest carry the long records on the model alone.
+
 ## Results
 
-Figures from one whole `signoff run signoff/foyrms.toml` and one `signoff run
+Figures from `signoff run --release signoff/foyrms.toml` and `signoff run --release
 signoff/foyrms_sqdiv.toml` on the current sources. In both, foyrms_sqdiv is Magic's extraction of
 the drawn core (capacitance only) with its isolated wells added by layout/extract_isolbox.py, and
 the other four blocks are schematics. signoff labels every row of the models configuration "on the
-schematic", because four of the five blocks are. Rows still missed are listed, with their best
-figures, in signoff/pending.
+schematic", because four of the five blocks are. The model rows run the Verilog-A model on
+parameters fitted to block runs at the same corner. The datasheet (doc/datasheet.md) adds the
+schematic view, the plots and the known limits.
 
 | row | limit | typical | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|
@@ -66,11 +74,11 @@ figures, in signoff/pending.
 | RMS error, 10 kHz sine, 20 uA rms | within 5% | +0.78% | +0.66% | +0.69% | met |
 | RMS error, 10 kHz sine, 40 uA rms | within 5% | -0.19% | +0.01% | -1.94% | met |
 | RMS error mismatch sigma, 20 uA rms, 30 samples | at most 1.5% | 1.15% | | | met |
-| DC transfer, worst over 2, 10 and 20 uA divisors | at most 2% FS | 2.93% | 2.91% | 5.75% | missed |
+| DC transfer, worst over 2, 10 and 20 uA divisors | at most 2% FS | 2.93% | 2.91% | 5.75% | missed, out of reach untrimmed |
 | Clip reversal up to 8 times the divisor | at most 0.1% FS | 0.0002% | 0.035% | 0.0006% | met |
 | Saturation margin at 40 uA rms | at least 150 mV | | 160.6 mV | | met |
 | Local loop phase margin, 4 and 40 uA rms | at least 45 deg | 56.7 deg | 58.2 deg | 55.0 deg | met |
-| Local loop gain margin, 4 and 40 uA rms | at least 10 dB | 20.0 dB | 20.1 dB | 20.0 dB | met |
+| Local loop gain margin, 4 and 40 uA rms | at least 10 dB | 19.97 dB | 20.06 dB | 19.95 dB | met |
 | Filter pole | 1 to 3 kHz | 1690 Hz | 1163 Hz | 2546 Hz | met |
 | Filter capacitance | at most 150 pF | 145.1 pF | | | met |
 | Wake-up, distance from final at 3 ms | at most 5% | 1e-8% | 2e-8% | 3e-7% | met |
@@ -79,7 +87,20 @@ figures, in signoff/pending.
 | Loop step overshoot | at most 5% | 9e-7% | 8e-8% | 1e-6% | met |
 | Power-down supply current | at most 200 nA | | | 38.7 nA | met |
 | Active supply current | at most 250 uA | 86.0 uA | | | met |
-| Model against transistors | within 2% | | | | not built |
+| Model against transistors, 20 uA rms | within 2% | 1.05% | | | met |
+| RMS error from 2 to 40 uA rms, model (stretch) | within 10% | 6.76% | 9.11% | 3.66% | met |
+| RMS error, crest factor 3 at 10 uA rms, model (stretch) | within 5% | 18.7% | 16.8% | 43.2% | missed |
+
+Both planted circuit faults (IDIV2 without its doubled floor, caught by startup_zero, and one unit
+too many in the IDIV branch of the output mirror, caught by rms_typical) and the layout fault (the
+tie strips without their pSD implant, caught by DRC) are caught. The second circuit fault moves
+the model with the transistors: at typical and 20 uA rms the transistors read +9.2% and the model
++8.3%. signoff judges a planted fault on a binding row only, and the model's one binding row
+compares it with the transistors, so the row named for that fault is the transistors' rms_typical.
+
+The crest-factor row is a stretch row and is expected to stay unmet in this design. With the
+divisor at half the output the square law holds for peaks up to twice the output, so the crest
+factor is limited to 2.
 
 The drawn core is 153.8 um by 245.8 um. It has no DRC error in the kit's deck as signoff runs it,
 and its own configuration judges the DC transfer row on it alone (the same figures as above). The
@@ -90,12 +111,21 @@ three isolbox instances. Our own measurement of the kit's rules (`make kit-rules
 area within 8.50 um of a tie (LU.b asks for 20 um), and the core has no metal line wide enough for
 the wide-line spacing rules.
 
-The whole `signoff run signoff/foyrms.toml` took 10 min 21 s on 7 cores, and
-`signoff run signoff/foyrms_sqdiv.toml` took 4 min 6 s on one core. A whole `.ci/run` on a fresh clone with an empty HOME
-(tests, layout, extraction, LVS stand-in, kit-rule figures and both sign-offs) took 8 min 51 s on
-8 cores and ended with SIGNOFF OPEN on both configurations. The crossings of the ranges are in
-doc/crossings.md, the layout in doc/foyrms_sqdiv_layout.png, and the Verilog-A model and the
-datasheet are not built yet.
+## Release
+
+`signoff run --release` ends in SIGNOFF FAIL on both configurations, so no release can be cut.
+Two items stand in the way, and both are in signoff/pending:
+
+- The DC transfer row of the squarer/divider (5.75% of full scale at fast_hot, 2.93% at typical and
+  2.91% at slow_cold, against 2%). Analysis and three recorded attempts (in doc/failures.md) show it
+  out of reach in this core without a trim: with the best single offset subtracted at each corner the
+  worst error is still 2.2 to 4.0%, and the gain spreads from 0.967 to 1.035 over the corners and
+  divisors. The locked row carries no out_of_reach records, so the release bar still counts it.
+- The LVS of the drawn core, which the sign-off cannot run on a schematic with the kit's isolbox
+  (a 'tool:' row; `make lvs-standin` stands in).
+
+The whole `signoff run --release signoff/foyrms.toml` took 10 min 15 s on 8 cores, and the one of
+signoff/foyrms_sqdiv.toml 1 min 9 s.
 
 ## Running it
 
@@ -103,8 +133,9 @@ signoff is a required tool. It is the project's sign-off, and only its last line
 means signed off (SIGNOFF OPEN says that everything failing is on the pending list). ngspice and
 the IHP SG13G2 kit under $PDK_ROOT are needed as well.
 
-The drawn core needs gdstk (from PyPI) and Magic. `make layout extract` writes the GDS and the
-extracted netlist into build/, which both configurations simulate, so run it before signoff.
+The drawn core needs gdstk (from PyPI) and Magic, and the model needs OpenVAF. `make model layout
+extract` compiles the model and writes the GDS and the extracted netlist into build/, which both
+configurations use, so run it before signoff.
 
 The loop at typical, 20 uA rms, with its result printed:
 
@@ -116,7 +147,8 @@ The tests:
     python3 -m pytest -q tests
 
 `make sim BENCH=NAME CORNER=NAME` runs one bench at one corner, `make signoff` runs the whole
-sign-off, `make mismatch` runs the 300-seed mismatch record that is too long for CI, `make
+sign-off, `make datasheet` reruns the benches behind the datasheet's plots and redraws them (it
+installs matplotlib from PyPI into build/plotenv), `make mismatch` runs the 300-seed mismatch record that is too long for CI, `make
 mismatch-split` splits the mismatch sigma by device group, `make crossings` runs the crossings of
 the ranges, `make lvs-standin` and `make kit-rules` check the drawn core, `make layout-png` redraws
 its picture, and `.ci/run` is what CI runs. The design failures met so far are in doc/failures.md, and

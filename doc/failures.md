@@ -296,3 +296,31 @@ A backreference in the replacement text of the model deck (NDUT \1) was written 
 the deck held a device with a node named "\1" and no macro at all. ngspice ran it without an error
 and the sweep read -100% at every level. The deck builder now writes the model's instance line in
 full, and a test checks it.
+
+## DC transfer: the divisor offset retuned, and what is left
+
+As the third attempt on the DC transfer row we moved the one correction that acts on the gain at
+every divisor, the divisor offset Ic, in scratch copies of foyrms_v2gen (`signoff sim
+signoff/foyrms.toml sqdiv_dc --corner typical,slow_cold,fast_hot`, core extracted). Ic was made one
+I0 unit (0.5 uA), four stacked units (0.125 uA) and nothing, with 2Ic following.
+
+| Ic | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| 0 | 11.94% | 10.00% | 14.99% |
+| 0.125 uA | 5.98% | 4.08% | 9.03% |
+| 0.25 uA, as built | 2.93% | 2.91% | 5.75% |
+| 0.5 uA | 9.03% | 11.08% | 6.36% |
+
+The built value is the best of the four, and no value meets the row. A larger Ic helps the 10 and
+20 uA divisors and overcorrects the 2 uA divisor, where its share of the core's current is largest.
+
+We then asked how far any fixed correction can go, from the transfers of the release run. With the
+best single offset subtracted at each corner (one offset for all three divisors of a corner), the
+worst error is still 2.2% at typical, 2.8% at slow_cold and 4.0% at fast_hot. With an offset and a
+gain fitted to each corner and divisor on its own, what is left is 1.0 to 1.9% of full scale, the
+largest at fast_hot and a 20 uA divisor, where the positive side falls short at the top of the range.
+The fitted gains spread from 0.967 to 1.035 over the corners and divisors, and the zero-input output
+from 0.8% to 5.2% of full scale at the 2 uA divisor, rising with the supply. To stay within 2%, the
+offset would have to vanish and the gain hold within about 0.3% at every corner and divisor, which
+an untrimmed fixed correction in this core cannot do. The row stays in signoff/pending with its best
+figure, 5.75% of full scale at fast_hot.
