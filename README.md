@@ -117,8 +117,9 @@ the wide-line spacing rules.
 Two items stand in the way, and both are in signoff/pending:
 
 - The DC transfer row of the squarer/divider (5.75% of full scale at fast_hot, 2.93% at typical and
-  2.91% at slow_cold, against 2%). Analysis and three recorded attempts (in doc/failures.md) show it
-  out of reach in this core without a trim: with the best single offset subtracted at each corner the
+  2.91% at slow_cold, against 2%). Analysis and three recorded attempts (Design failures, from
+  "Zero-input output of the squarer/divider follows the supply" to "DC transfer: the divisor offset
+  retuned, and what is left") show it out of reach in this core without a trim: with the best single offset subtracted at each corner the
   worst error is still 2.2 to 4.0%, and the gain spreads from 0.967 to 1.035 over the corners and
   divisors. The locked row carries no out_of_reach records, so the release bar still counts it.
 - The LVS of the drawn core, which the sign-off cannot run on a schematic with the kit's isolbox
@@ -148,8 +149,8 @@ The tests:
 
 `make sim BENCH=NAME CORNER=NAME` runs one bench at one corner, `make signoff` runs the whole
 sign-off, `make datasheet` reruns the benches behind the datasheet's plots and redraws them (it
-installs matplotlib from PyPI into build/plotenv), `make mismatch` runs the 300-seed mismatch record that is too long for CI, `make
-mismatch-split` splits the mismatch sigma by device group, `make crossings` runs the crossings of
+installs matplotlib from PyPI into build/plotenv), `make mismatch` runs the 300-seed mismatch
+record that is too long for CI, `make mismatch-split` splits the mismatch sigma by device group, `make crossings` runs the crossings of
 the ranges, `make lvs-standin` and `make kit-rules` check the drawn core, `make layout-png` redraws
 its picture, and `.ci/run` is what CI runs. The design failures met so far are in doc/failures.md, and
 the review of the plan with its cases is in doc/design_review.rst.
