@@ -126,7 +126,9 @@ Two items stand in the way, and both are in signoff/pending:
   (a 'tool:' row; `make lvs-standin` stands in).
 
 The whole `signoff run --release signoff/foyrms.toml` took 10 min 15 s on 8 cores, and the one of
-signoff/foyrms_sqdiv.toml 1 min 9 s.
+signoff/foyrms_sqdiv.toml 1 min 9 s. A whole `.ci/run` on a fresh clone with an empty HOME (tests,
+model, layout, extraction, LVS stand-in, kit-rule figures and both sign-offs) took 11 min 21 s on
+8 cores and ended with SIGNOFF OPEN on both configurations.
 
 ## Running it
 
