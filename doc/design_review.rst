@@ -156,8 +156,9 @@ now, with the squarer/divider core extracted unless a row says schematic.
    * - V5
      - A pulse train of crest factor 3 at 10 uA rms peaks at 6 Id, beyond the square-law range.
      - The stretch row model_crest cannot be met by a faithful model.
-     - None within the specification. The datasheet will state the crest-factor range.
-     - model_crest, with the Verilog-A model, not built yet.
+     - None within the specification. The datasheet states the crest-factor range.
+     - model_crest on the Verilog-A model: 18.7% low at typical, 16.8% at slow_cold and 43.2% at
+       fast_hot (stretch, printed unmet).
    * - V6
      - The sign-off command's LVS refuses the kit's isolbox, and Magic extracts none.
      - Blocks the drawn core's LVS.
