@@ -7,11 +7,10 @@ model, gate and channel nets before the deck runs.
 
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
-from foyrms import measure, post
+from foyrms import extract, measure, post
 
 DECK = Path("benches/headroom.sp")
 SCHEMATIC = Path("spice/foyrms_sqdiv.spice")
@@ -67,13 +66,10 @@ def main():
     except measure.MeasurementError as error:
         sys.stderr.write(f"headroom: {error}\n")
         return 1
-    run = folder / "headroom.sp"
-    run.write_text(f"{title}\n.include {header}\n.include {netlist}\n{body}")
-
-    result = subprocess.run(["ngspice", "-b", run.name], cwd=folder, capture_output=True, text=True)
-    (folder / "ngspice.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or re.search(r"^Error", result.stdout + result.stderr, re.MULTILINE):
-        sys.stderr.write(f"headroom: ngspice failed, see {folder / 'ngspice.log'}\n")
+    try:
+        extract.run_deck(folder, "headroom", f"{title}\n.include {header}\n.include {netlist}\n{body}")
+    except extract.SimulationError as error:
+        sys.stderr.write(f"headroom: {error}\n")
         return 1
     return post.main(["post", "headroom"])
 

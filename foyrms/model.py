@@ -1,11 +1,7 @@
 """Model benches as commands: python3 -m foyrms.model fit|sweep|crest."""
 
-import math
 import re
 import sys
-from pathlib import Path
-
-import numpy as np
 
 from foyrms import extract, measure, post
 
@@ -47,13 +43,9 @@ def loop_deck(header, netlist, irms, model=None, stimulus=None, stop=None, step=
 
 
 def loop_error(path, period=post.PERIOD, periods=SETTLE_PERIODS):
-    """Settled error against the stimulus's own RMS, output averaged over whole periods."""
+    """Settled error of a loop run against its stimulus's own RMS."""
     time, (stimulus, output) = measure.read_columns(path, 2)
-    stop = time[-1]
-    start = stop - periods * period
-    reference = measure.window_rms(time, stimulus, start, stop)
-    average = measure.window_mean(time, output, start, stop)
-    return measure.error_pct(average, reference), average, reference
+    return post.settled_rms_error(time, stimulus, output, periods, period)
 
 
 def run_loop(folder, name, text):

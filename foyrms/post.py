@@ -25,10 +25,10 @@ def run_dir():
     return Path(folder)
 
 
-def settled_rms_error(time, stimulus, output, periods=10):
+def settled_rms_error(time, stimulus, output, periods=10, period=PERIOD):
     """Output averaged over the last whole periods against the applied stimulus's RMS."""
     stop = time[-1]
-    start = stop - periods * PERIOD
+    start = stop - periods * period
     reference = measure.window_rms(time, stimulus, start, stop)
     average = measure.window_mean(time, output, start, stop)
     return measure.error_pct(average, reference), average, reference
