@@ -5,7 +5,6 @@ devices of the extracted core afresh, so each probe is renamed to an extracted f
 model, gate and channel nets before the deck runs.
 """
 
-import os
 import re
 import sys
 from pathlib import Path
@@ -53,22 +52,16 @@ def rename(deck, schematic, extracted):
 
 def main():
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header = Path(os.environ["SIGNOFF_HEADER"])
-        netlist = Path(os.environ["SIGNOFF_NETLIST"])
-    except KeyError as missing:
-        sys.stderr.write(f"headroom: {missing} is not set\n")
+        folder, header, netlist = extract.environment()
+    except extract.SimulationError as error:
+        sys.stderr.write(f"headroom: {error}\n")
         return 2
 
     title, body = DECK.read_text().split("\n", 1)
     try:
         body = rename(body, instances(SCHEMATIC.read_text(), CORE), instances(netlist.read_text(), CORE))
-    except measure.MeasurementError as error:
-        sys.stderr.write(f"headroom: {error}\n")
-        return 1
-    try:
         extract.run_deck(folder, "headroom", f"{title}\n.include {header}\n.include {netlist}\n{body}")
-    except extract.SimulationError as error:
+    except (measure.MeasurementError, extract.SimulationError) as error:
         sys.stderr.write(f"headroom: {error}\n")
         return 1
     return post.main(["post", "headroom"])
