@@ -123,11 +123,10 @@ def model_frequency(frequency):
     stop = max(6e-3, 40 * period)
     step = min(period / 200, 0.5e-6)
     stimulus = f"sin(0 {{irms*sqrt(2)}} {frequency:.6g} 0 0 0)"
-    text = model.loop_deck(header, card, SWEEP_RMS, model=card, stimulus=stimulus, stop=stop, step=step)
 
     # Write only the last 11 periods: the whole 20 Hz run is some 4 million points.
-    text = model.substitute(model.TRANSIENT, f"tran {step:.6g} {stop:.6g} {stop - 11 * period:.6g} {step:.6g}",
-                            text, "the transient")
+    text = model.loop_deck(header, card, SWEEP_RMS, model=card, stimulus=stimulus, stop=stop, step=step,
+                           start=stop - 11 * period)
     return model.loop_error(model.run_loop(folder, "loop", text), period=period)[0]
 
 

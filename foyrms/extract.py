@@ -271,10 +271,9 @@ def environment():
 
 
 def extract(folder, header, netlist):
-    """Run the blocks in folder/blocks, fit, and return the parameters and the .model card."""
+    """Run the blocks in folder/blocks, fit, and write the .model card; returns the card's path."""
     blocks = folder / "blocks"
     run_blocks(blocks, header, netlist)
-    found = parameters(blocks)
-    card = model_card(found)
-    (folder / "foyrms_fit.model").write_text(card)
-    return found, card
+    card = folder / "foyrms_fit.model"
+    card.write_text(model_card(parameters(blocks)))
+    return card

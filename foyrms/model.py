@@ -27,7 +27,7 @@ def substitute(pattern, replacement, text, what):
     return text
 
 
-def loop_deck(header, netlist, irms, model=None, stimulus=None, stop=None, step=None):
+def loop_deck(header, netlist, irms, model=None, stimulus=None, stop=None, step=None, start=0):
     """The loop_sine deck at one level, on transistors or, given a .model card file, on the model."""
     text = extract.block_deck(LOOP_DECK, header, netlist)
     text = substitute(LEVEL, f".param irms={irms:.6g}", text, "the level")
@@ -38,7 +38,7 @@ def loop_deck(header, netlist, irms, model=None, stimulus=None, stop=None, step=
         text = substitute(STIMULUS, f"IIN 0 IINX {stimulus}", text, "the stimulus")
     if stop is not None:
         step = step or min(0.5e-6, stop / 4000)
-        text = substitute(TRANSIENT, f"tran {step:.6g} {stop:.6g} 0 {step:.6g}", text, "the transient")
+        text = substitute(TRANSIENT, f"tran {step:.6g} {stop:.6g} {start:.6g} {step:.6g}", text, "the transient")
     return text
 
 
@@ -64,8 +64,7 @@ def pulse_train(rms, crest, frequency=FREQUENCY, edge=EDGE):
 
 
 def fit(folder, header, netlist):
-    _, card = extract.extract(folder, header, netlist)
-    model = folder / "foyrms_fit.model"
+    model = extract.extract(folder, header, netlist)
     transistors = run_loop(folder, "loop_transistors", loop_deck(header, netlist, 20e-6))
     behavioural = run_loop(folder, "loop_model", loop_deck(header, netlist, 20e-6, model=model))
     _, transistor_out, reference = loop_error(transistors)
@@ -77,8 +76,7 @@ def fit(folder, header, netlist):
 
 
 def sweep(folder, header, netlist):
-    extract.extract(folder, header, netlist)
-    model = folder / "foyrms_fit.model"
+    model = extract.extract(folder, header, netlist)
     errors = []
     for level in SWEEP_UA:
         path = run_loop(folder, f"model_{level}u", loop_deck(header, netlist, level * 1e-6, model=model,
@@ -90,8 +88,7 @@ def sweep(folder, header, netlist):
 
 
 def crest(folder, header, netlist):
-    extract.extract(folder, header, netlist)
-    model = folder / "foyrms_fit.model"
+    model = extract.extract(folder, header, netlist)
     source = pulse_train(CREST_RMS, CREST_FACTOR)
     path = run_loop(folder, "model_crest", loop_deck(header, netlist, CREST_RMS, model=model,
                                                      stimulus=source, stop=6e-3, step=20e-9))

@@ -40,6 +40,11 @@ def test_model_deck_swaps_the_macro_for_the_model():
     assert "tran 5e-07 0.006 0 5e-07" in text
 
 
+def test_model_deck_can_skip_the_settling():
+    text = model.loop_deck(HEADER, NETLIST, 20e-6, model=Path("/run/fit.model"), stop=6e-3, start=4.9e-3)
+    assert "tran 5e-07 0.006 0.0049 5e-07" in text
+
+
 def test_transistor_deck_keeps_the_macro():
     text = model.loop_deck(HEADER, NETLIST, 20e-6)
     assert "XDUT VDD 0 IIN I0 EN IRMS foyrms" in text
