@@ -41,9 +41,11 @@ def project_copy(root, folder):
     if folder.exists():
         shutil.rmtree(folder)
     shutil.copytree(root, folder, ignore=shutil.ignore_patterns("build", ".git", "__pycache__"))
+    # schematic only, and no compiled model, which the transistor benches do not load
     config = folder / "signoff" / "foyrms.toml"
     text = config.read_text()
-    config.write_text(text[: text.index("[[cell]]")] if "[[cell]]" in text else text)
+    text = text[: text.index("[[cell]]")] if "[[cell]]" in text else text
+    config.write_text(re.sub(r"^osdi = .*\n", "", text, flags=re.MULTILINE))
 
 
 def run_group(root, name, members, samples):
