@@ -3,32 +3,52 @@ CONFIG := signoff/foyrms.toml
 CORNER := typical
 BENCH := loop_sine
 
-.PHONY: all test sim signoff loop mismatch mismatch-split crossings ci clean layout layout-png extract lvs-standin kit-rules model datasheet
+# Every recipe, and the bench scripts that signoff starts from them, runs in our own Python.
+VENV := build/venv
+PACKAGES := pytest numpy gdstk
+export PATH := $(abspath $(VENV))/bin:$(PATH)
+
+.PHONY: all test sim signoff loop mismatch mismatch-crest mismatch-split forced-drains crossings ci clean layout layout-png extract lvs-standin kit-rules model datasheet venv
 
 all: test signoff
 
-test:
+venv: $(VENV)/installed
+
+$(VENV)/installed:
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check $(PACKAGES)
+	touch $@
+
+test: venv
 	python3 -m pytest -q tests
 
 # one bench at one corner while designing, e.g. make sim BENCH=headroom CORNER=slow_cold
-sim:
+sim: venv
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-# the loop at typical, 20 uA rms
-loop:
+# the loop at typical, 20 uA rms, on the drawn core
+loop: venv model extract
 	signoff sim $(CONFIG) loop_sine --corner typical --at irms=20u --samples 0
 
 # 300 mismatch seeds at 20 uA rms, typical: too long for CI, its result is in the design failures
-mismatch:
+mismatch: venv
 	signoff sim $(CONFIG) loop_sine --corner typical --at irms=20u --samples 300
 
+# the same at 30 seeds in crest mode, recorded in the datasheet
+mismatch-crest: venv
+	signoff sim $(CONFIG) loop_sine --corner typical --at irms=20u --at crest=1 --samples 30
+
 # the mismatch sigma with one device group at a time, 30 seeds each
-mismatch-split:
+mismatch-split: venv
 	python3 benches/mismatch_split.py 30
+
+# the DC transfer with XPG's and M2's drains forced to their mates, schematic, three corners
+forced-drains: venv
+	python3 benches/forced_drains.py
 
 # each block's shortest bench at the crossings of the ranges, outside CI
 CROSSINGS := slow_hot_low fast_hot_low fast_cold_high slow_cold_bcs fast_hot_wcs
-crossings: extract
+crossings: extract venv
 	status=0; \
 	for corner in $(CROSSINGS); do \
 	    for bench in sqdiv_dc lpf powerdown startup; do \
@@ -39,7 +59,7 @@ crossings: extract
 	done; \
 	exit $$status
 
-signoff: model
+signoff: model venv
 	signoff run $(CONFIG)
 
 # the Verilog-A model, compiled for ngspice's OSDI
@@ -59,7 +79,7 @@ ci:
 	.ci/run
 
 # the squarer/divider core, drawn with gdstk (the GDS stays in build/)
-layout:
+layout: venv
 	python3 layout/foyrms_sqdiv.py
 
 # KLayout renders the picture, so this runs in the EDA Python
@@ -67,15 +87,15 @@ layout-png: layout
 	$(PYTHON_EXE) layout/plot_layout.py
 
 # Magic's netlist of the core plus its isolated wells, for signoff/foyrms_sqdiv.toml
-extract: layout
+extract: layout venv
 	python3 layout/extract_isolbox.py
 
 # LVS against the schematic less its isolbox lines, and the wells counted against them
-lvs-standin: layout
+lvs-standin: layout venv
 	python3 layout/lvs_standin.py
 
 # latch-up tie distance and wide-line spaces of the core, for the datasheet
-kit-rules: layout
+kit-rules: layout venv
 	python3 layout/kit_rules.py build/gds/foyrms_sqdiv.gds
 
 clean:
