@@ -5,6 +5,7 @@ FoyRMS local loops, remainder diode loop gain by double injection at QG
 .include spice/foyrms_mirror.spice
 .include spice/foyrms_pdown.spice
 .include benches/ports.inc
+.param crest=0
 .param irms=4u
 .param peak=0
 
@@ -12,11 +13,11 @@ VDD VDD 0 {vdd}
 VLOAD VLOAD 0 {vdd}
 
 * blocks as in the top level, with F and QG split
-XGEN VDD 0 I0 IDIV V2 NCAS PCAS PBIAS IB IFLOOR IDIV2 QGA FC foyrms_v2gen
-XCORE VDD 0 IIN V2 IDIV2 FC NCAS PCAS PSUM QGB foyrms_sqdiv
+XGEN VDD 0 I0 IDIV V2 NCAS PCAS PBIAS IB IFLOOR IDIV2 QGA FC PBC foyrms_v2gen
+XCORE VDD 0 IIN V2 IDIV2 FC NCAS PCAS PSUM QGB QGC foyrms_sqdiv
 XLPF VDD 0 F IF IB PG NG V2P foyrms_lpf
-XMIR VDD 0 IF IFLOOR NCAS IRMS IDIV2 IDIV foyrms_mirror
-XPD VDD 0 EN I0 IIN V2 NCAS PCAS PBIAS IDIV IDIV2 PSUM F PG NG IF IFLOOR V2P QGB foyrms_pdown
+XMIR VDD 0 IF IFLOOR NCAS IRMS IDIV2 IDIV IFC foyrms_mirror
+XPD VDD 0 EN I0 IIN V2 NCAS PCAS PBIAS IDIV IDIV2 PSUM F PG NG IF IFLOOR V2P QGB CREST QGC IFC PBC foyrms_pdown
 
 * wire loads of the top level
 CW1 IIN 0 60f
@@ -38,6 +39,11 @@ CW21 QGB 0 60f
 CW17 I0 0 40f
 CW18 IRMS 0 40f
 CW19 EN 0 20f
+CW22 CREST 0 20f
+CW23 F 0 100f
+CW24 QGC 0 40f
+CW25 IFC 0 60f
+CW26 PBC 0 40f
 
 * RMS loop opened at the filter
 * The filter gives the settled divisor for irms when F is drawn by irms/40. The core's
@@ -58,6 +64,7 @@ IIN 0 IINX {peak*sqrt(2)*irms}
 VIINS IINX IINS 0
 II0 0 I0S 5u
 VEN ENS 0 {vdd}
+VCR CRS 0 {crest*vdd}
 
 .control
 * XQO copies 1/11 of the remainder into FC, and the draw goes along for the post's check of the

@@ -1,10 +1,11 @@
 FoyRMS low-pass filter loaded by the mirror, AC current transfer
 
 VDD VDD 0 {vdd}
-XGEN VDD 0 I0 IDIV V2 NCAS PCAS PBIAS IB IFLOOR IDIV2 QG F foyrms_v2gen
+XGEN VDD 0 I0 IDIV V2 NCAS PCAS PBIAS IB IFLOOR IDIV2 QG F VDD foyrms_v2gen
 XLPF VDD 0 F IF IB PG NG V2P foyrms_lpf
 .nodeset v(F)={vdd-1.2}
-XMIR VDD 0 IF IFLOOR NCAS IRMS IDIV2 IDIV foyrms_mirror
+* crest lines as power-down leaves them in the default mode
+XMIR VDD 0 IF IFLOOR NCAS IRMS IDIV2 IDIV 0 foyrms_mirror
 
 * squarer stand-in: the turnaround as it is, IDIV2 into a diode with the 2Ic sink as in the macro
 XSQ IDIV2 IDIV2 0 0 sg13_hv_nmos w=44u l=5u ng=11 as=1.496e-11 ad=1.496e-11 ps=95.48u pd=95.48u

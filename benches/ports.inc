@@ -7,8 +7,9 @@ VIINA IINS IIN 0
 RI0 I0S 0 10meg
 CI0 I0S 0 1p
 VI0A I0S I0 0
-* EN: 1 kohm source
+* EN and CREST: 1 kohm sources, CREST at VDD in crest mode
 REN ENS EN 1k
+RCR CRS CREST 1k
 * IRMS: next stage's diode-connected PMOS with 1 pF, VOUT reads the output current
 VOUT IRMS IRMSL 0
 XLOAD IRMSL IRMSL VLOAD VLOAD sg13_hv_pmos w=20u l=2u ng=2 as=6.8e-12 ad=6.8e-12 ps=41.36u pd=41.36u

@@ -5,6 +5,7 @@ devices of the extracted core afresh, so each probe is renamed to an extracted f
 model, gate and channel nets before the deck runs.
 """
 
+import os
 import re
 import sys
 from pathlib import Path
@@ -50,6 +51,18 @@ def rename(deck, schematic, extracted):
                   deck, flags=re.IGNORECASE)
 
 
+def parameters(deck, environment):
+    """The deck with each .param that signoff sets for a row (SIGNOFF_IRMS, SIGNOFF_CREST) put in its place."""
+    for name in ("irms", "crest"):
+        value = environment.get(f"SIGNOFF_{name.upper()}")
+        if value is None:
+            continue
+        deck, count = re.subn(rf"^\.param {name}=\S+$", f".param {name}={value}", deck, flags=re.MULTILINE)
+        if count != 1:
+            raise measure.MeasurementError(f"{DECK}: .param {name} found {count} times, expected once")
+    return deck
+
+
 def main():
     try:
         folder, header, netlist = extract.environment()
@@ -60,6 +73,7 @@ def main():
     title, body = DECK.read_text().split("\n", 1)
     try:
         body = rename(body, instances(SCHEMATIC.read_text(), CORE), instances(netlist.read_text(), CORE))
+        body = parameters(body, os.environ)
         extract.run_deck(folder, "headroom", f"{title}\n.include {header}\n.include {netlist}\n{body}")
     except (measure.MeasurementError, extract.SimulationError) as error:
         sys.stderr.write(f"headroom: {error}\n")

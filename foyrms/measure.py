@@ -99,6 +99,20 @@ def settling_error_pct(measured, final):
     return abs(error_pct(measured, final))
 
 
+def settling_time(ends, means, final, within_pct):
+    """End of the first period from which every period mean stays within `within_pct` of final."""
+    ends = np.asarray(ends, dtype=float)
+    means = np.asarray(means, dtype=float)
+    if ends.size == 0 or ends.shape != means.shape:
+        raise MeasurementError("no period means to judge")
+    outside = np.abs(means - final) > abs(final) * within_pct / 100.0
+    if outside[-1]:
+        raise MeasurementError(f"the last period is still more than {within_pct:g}% from final")
+    if not outside.any():
+        return float(ends[0])
+    return float(ends[np.flatnonzero(outside)[-1] + 1])
+
+
 def overshoot_pct(means, initial, final):
     """Largest excursion of period means beyond `final`, in % of the step size.
 

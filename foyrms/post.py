@@ -7,6 +7,8 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from foyrms import measure
 
 PERIOD = 100e-6
@@ -16,6 +18,11 @@ LPF_NETLIST = Path("spice/foyrms_lpf.spice")
 # The core's Isq copy is 1:11, one unit more than the loop's nominal 1:10, to take out the
 # measured square-law excess. The quotient is judged at the scale the loop uses it.
 LOOP_SCALE = 10.0
+
+# Divisors of the sqdiv_dc bench, set through the output mirror; a mirror that misses its setting by
+# more than this share is not the block the bench means to judge.
+DIVISORS_UA = (2, 10, 20)
+DIVISOR_TOLERANCE = 0.1
 
 
 def run_dir():
@@ -34,25 +41,77 @@ def settled_rms_error(time, stimulus, output, periods=10, period=PERIOD):
     return measure.error_pct(average, reference), average, reference
 
 
-def loop_sine(folder):
-    time, (stimulus, output) = measure.read_columns(folder / "loop_sine.txt", 2)
-    error, average, reference = settled_rms_error(time, stimulus, output)
+def loop_sine(folder, name="loop_sine", period=PERIOD, periods=10):
+    time, (stimulus, output) = measure.read_columns(folder / f"{name}.txt", 2)
+    error, average, reference = settled_rms_error(time, stimulus, output, periods, period)
     print(f"irms_out_ua = {average * 1e6:.5g}")
     print(f"irms_in_ua = {reference * 1e6:.5g}")
     print(f"error_pct = {error:.4g}")
 
 
+def crest_pulse(folder):
+    loop_sine(folder, "crest_pulse")
+
+
+# CREST rises and falls while enabled; each change is judged 3 ms later against the mean over the
+# tenth to the twentieth period after that
+CREST_TOGGLES = (1.1e-3, 6.1e-3)
+
+
+def crest_toggle(folder):
+    time, (stimulus, output) = measure.read_columns(folder / "crest_toggle.txt", 2)
+    distances = []
+    for label, toggle in zip(("crest", "default"), CREST_TOGGLES):
+        after = measure.period_average(time, output, PERIOD, toggle + 3e-3)
+        final = measure.period_average(time, output, PERIOD, toggle + 5e-3, periods=10)
+        reference = measure.window_rms(time, stimulus, toggle + 4e-3, toggle + 5e-3)
+        distances.append(measure.settling_error_pct(after, final))
+        print(f"distance_{label}_pct = {distances[-1]:.4g}")
+        print(f"error_{label}_pct = {measure.error_pct(final, reference):.4g}")
+    print(f"error_pct = {max(distances):.4g}")
+
+
+CAVG_PERIOD = 20e-3
+
+
+def cavg_sine(folder):
+    loop_sine(folder, "cavg_sine", CAVG_PERIOD, periods=5)
+
+
+def cavg_wake(folder, enable=200e-6, period=1e-3):
+    time, (output,) = measure.read_columns(folder / "cavg_wake.txt", 1)
+    final = measure.period_average(time, output, period, time[-1], periods=10)
+    ends, means = measure.period_averages(time, output, period, enable, time[-1])
+    settled = measure.settling_time(ends, means, final, 5.0)
+    print(f"irms_final_ua = {final * 1e6:.5g}")
+    print(f"wake_ms = {(settled - enable) * 1e3:.4g}")
+
+
+def sqdiv_run(path):
+    """Input, loop-scale quotient and input pin voltage on the ramps of one sqdiv_dc run, and the divisor.
+
+    The divisor is the mean current that the output mirror delivers to the V2 generator over the
+    ramps, floor included, since the bench sets it through the mirror.
+    """
+    time, (iin, drawn, divisor, pin) = measure.read_columns(path, 4)
+    ramps = ((time >= 1e-3) & (time <= 1e-3 + RAMP)) | (time >= 4e-3 + RAMP)
+    if not ramps.any():
+        raise measure.MeasurementError(f"{path}: the run does not reach the ramps")
+    zero = measure.window_mean(time, LOOP_SCALE * drawn, 0.5e-3, 1e-3)
+    return iin[ramps], LOOP_SCALE * drawn[ramps], pin[ramps], float(np.mean(divisor[ramps])), zero
+
+
 def sqdiv_dc(folder):
     worst_error = []
     worst_reversal = []
-    for divisor_ua in (2, 10, 20):
-        divisor = divisor_ua * 1e-6
-        time, (iin, drawn) = measure.read_columns(folder / f"sqdiv_dc_{divisor_ua}u.txt", 2)
-        quotient = LOOP_SCALE * drawn
-        ramps = (time >= 1e-3) & (time <= 1e-3 + RAMP) | (time >= 4e-3 + RAMP)
-        error = measure.dc_transfer_error_fs(iin[ramps], quotient[ramps], divisor)
-        reversal = measure.reversal_fs(iin[ramps], quotient[ramps], divisor)
-        zero = measure.window_mean(time, quotient, 0.5e-3, 1e-3)
+    for divisor_ua in DIVISORS_UA:
+        iin, quotient, _, divisor, zero = sqdiv_run(folder / f"sqdiv_dc_{divisor_ua}u.txt")
+        if abs(divisor / (divisor_ua * 1e-6) - 1) > DIVISOR_TOLERANCE:
+            raise measure.MeasurementError(
+                f"divisor {divisor * 1e6:.4g} uA from the mirror, set for {divisor_ua} uA")
+        error = measure.dc_transfer_error_fs(iin, quotient, divisor)
+        reversal = measure.reversal_fs(iin, quotient, divisor)
+        print(f"divisor_ua_{divisor_ua}u = {divisor * 1e6:.5g}")
         print(f"error_fs_pct_{divisor_ua}u = {error:.4g}")
         print(f"reversal_pct_{divisor_ua}u = {reversal:.4g}")
         print(f"zero_na_{divisor_ua}u = {zero * 1e9:.4g}")
@@ -78,10 +137,32 @@ def wake(folder):
     print(f"error_pct = {measure.settling_error_pct(at_limit, final):.4g}")
 
 
-def startup(folder):
+# The settled output with zero input is the mean of the last window. If it still differs from the
+# window before by more than this share, the run ended before the loop settled, and there is no figure.
+SETTLE_WINDOW = 0.5e-3
+SETTLE_FRACTION = 0.02
+
+
+def settled_output(time, output, window=SETTLE_WINDOW, fraction=SETTLE_FRACTION):
+    """Mean of the last window, signed, provided that the window before agrees with it."""
+    stop = time[-1]
+    last = measure.window_mean(time, output, stop - window, stop)
+    before = measure.window_mean(time, output, stop - 2 * window, stop - window)
+    if abs(last - before) > fraction * max(abs(last), abs(before)):
+        raise measure.MeasurementError(
+            f"output not settled: {before * 1e9:.4g} nA then {last * 1e9:.4g} nA over the last two "
+            f"{window * 1e3:g} ms windows, more than {fraction:.0%} apart")
+    return last
+
+
+def startup(folder, window=SETTLE_WINDOW):
     time, (output,) = measure.read_columns(folder / "startup.txt", 1)
-    settled = measure.window_mean(time, output, time[-1] - 1e-3, time[-1])
-    print(f"irms_na = {abs(settled) * 1e9:.4g}")
+    print(f"irms_na = {settled_output(time, output, window) * 1e9:.4g}")
+
+
+def cavg_startup(folder):
+    """Start-up with zero input and 10 nF on CAVG, judged on windows 40 times longer."""
+    startup(folder, 40 * SETTLE_WINDOW)
 
 
 def overload(folder):
@@ -122,12 +203,20 @@ def powerdown(folder):
     print(f"iin_mv = {measure.worst_magnitude(pins) * 1e3:.4g}")
 
 
-HEADROOM_COLUMNS = ("p1c", "p2c", "qc", "refc", "rmsc", "div2c", "divc", "qcc", "nbc", "m4", "pg", "m3c", "m2", "qo")
-MARGIN_DEVICES = HEADROOM_COLUMNS[:-2]
+HEADROOM_COLUMNS = ("p1c", "p2c", "qc", "qc2", "refc", "rmsc", "div2c", "divc", "qcc", "nbc", "m4", "pg", "m3c", "m2", "qo")
+# XQC2 is the crest copy's cascode. In the default mode its copy is off and it carries no current,
+# so its margin only counts in crest mode.
+CREST_ONLY = ("qc2",)
 
 
-def headroom(folder):
+def margin_devices(crest):
+    return [name for name in HEADROOM_COLUMNS[:-2] if crest or name not in CREST_ONLY]
+
+
+def headroom(folder, crest=None):
     """Least VDS - VDSAT over the last ten whole periods: every cascode and the V2 source, then M2 and the F sink."""
+    if crest is None:
+        crest = float(os.environ.get("SIGNOFF_CREST", "0")) > 0.5
     time, columns = measure.read_columns(folder / "headroom.txt", len(HEADROOM_COLUMNS) + 2)
     margins, node_f, output = columns[:-2], columns[-2], columns[-1]
     stop = time[-1]
@@ -135,7 +224,7 @@ def headroom(folder):
     least = {name: float(values[window].min()) for name, values in zip(HEADROOM_COLUMNS, margins)}
     for name in HEADROOM_COLUMNS:
         print(f"margin_{name}_mv = {least[name] * 1e3:.4g}")
-    print(f"margin_mv = {min(least[name] for name in MARGIN_DEVICES) * 1e3:.4g}")
+    print(f"margin_mv = {min(least[name] for name in margin_devices(crest)) * 1e3:.4g}")
     print(f"m2_margin_mv = {least['m2'] * 1e3:.4g}")
     print(f"fsink_margin_mv = {min(least['qc'], least['qo']) * 1e3:.4g}")
     print(f"f_min_v = {float(node_f[window].min()):.4g}")
@@ -198,6 +287,11 @@ def local_loops(folder):
 
 BENCHES = {
     "loop_sine": loop_sine,
+    "crest_pulse": crest_pulse,
+    "crest_toggle": crest_toggle,
+    "cavg_sine": cavg_sine,
+    "cavg_wake": cavg_wake,
+    "cavg_startup": cavg_startup,
     "sqdiv_dc": sqdiv_dc,
     "lpf": lpf,
     "wake": wake,

@@ -26,8 +26,9 @@ SIZES = {
 }
 XP_ROWS = 6
 SEGMENTS = ["XS2A", "XS2B", "XS1A", "XS1B", "XM1A", "XM1B", "XM2A", "XM2B", "XM3A", "XM3B", "XM3CA", "XM3CB"]
-TABLE_OF = {name: "SEGMENT" for name in SEGMENTS} | {"XP1": "XP", "XP2": "XP", "XP1C": "XPC", "XP2C": "XPC"}
-PORTS = ["VDD", "VSS", "IIN", "V2", "IDIV2", "F", "NCAS", "PCAS", "PSUM", "QG"]
+TABLE_OF = {name: "SEGMENT" for name in SEGMENTS} | {"XP1": "XP", "XP2": "XP", "XP1C": "XPC", "XP2C": "XPC",
+                                                     "XQO2": "XQO", "XQX": "XQO", "XQC2": "XQC"}
+PORTS = ["VDD", "VSS", "IIN", "V2", "IDIV2", "F", "NCAS", "PCAS", "PSUM", "QG", "QG2"]
 
 # layers
 ACTIV, GATPOLY, CONT, METAL1, VIA1, METAL2, VIA2, METAL3 = (1, 0), (5, 0), (6, 0), (8, 0), (19, 0), (10, 0), (29, 0), (30, 0)
@@ -154,11 +155,11 @@ def quad_bands(x):
 
 
 def remainder_bands(centre):
-    """XQ around XQO, and the cascodes XQCC and XQC beside XQO's row.
+    """XQ and XQX around XQO and XQO2, and the cascodes XQCC, XQC and XQC2 beside the middle row.
 
-    XQO takes the middle of the middle row, with as many XQ units on either side. The other XQ
-    units fill the rows above (a of them) and below (b), and the rows sit b and a steps away, so
-    XQ's centroid falls on XQO's.
+    XQO keeps the centre of XQ's array, and XQO2 sits one pitch to its right, the nearest place
+    to the centre. The top row moves left by beside/above pitches to take the middle row's shift
+    out, so XQ's centroid stays on XQO's, and the rows sit b and a steps away for the same in y.
     """
     width, length, _, units = SIZES["XQ"]
     beside = max(1, round(units / 6))
@@ -168,19 +169,24 @@ def remainder_bands(centre):
     spare = dummy(length, width, "VSS")
     pitch = unit["span"] + ISLAND_GAP
     out = island(length, width, ["VSS", "FOUT"], "QG")
+    out2 = island(length, width, ["VSS", "FOUT2"], "QG2")
+    twelfth = island(length, width, ["VSS", "QD"], "QG2")
 
-    def row(middle):
-        return centred([spare] + middle + [spare], "VSS", centre, pitch)
+    def row(middle, shift=0.0):
+        return centred([spare] + middle + [spare], "VSS", centre + shift * pitch, pitch)
 
     cwidth, clength, cfingers, _ = SIZES["XQCC"]
     owidth, olength, ofingers, _ = SIZES["XQC"]
     cascodes = [dummy(clength, cwidth, "VSS"), island(clength, cwidth, alternate("QD", ["IDIV2"], cfingers), "NCAS"),
-                island(olength, owidth, alternate("FOUT", ["F"], ofingers), "NCAS"), dummy(clength, cwidth, "VSS")]
-    middle = row([unit] * beside + [out] + [unit] * beside)
+                island(olength, owidth, alternate("FOUT", ["F"], ofingers), "NCAS"),
+                island(olength, owidth, alternate("FOUT2", ["F"], ofingers), "NCAS"), dummy(clength, cwidth, "VSS")]
+    # XQX takes the middle row's last place. The crest pair is exact only with XQX six pitches
+    # right of XQO, and this place leaves it a sixth of a pitch off for one pitch of width.
+    middle = row([unit] * beside + [out, out2] + [unit] * beside + [twelfth], 1.0)
     beside_group = group(cascodes, "VSS", x=middle["x1"] + 2.0)
     return [{"w": width, "groups": [row([unit] * below)], "steps": above},
             {"w": width, "groups": [middle, beside_group], "steps": below},
-            {"w": width, "groups": [row([unit] * above)]}]
+            {"w": width, "groups": [row([unit] * above, -beside / above)]}]
 
 
 def mirror_bands(x):
@@ -211,6 +217,31 @@ def mirror_bands(x):
         row = [dummy(length, width, "VDD", "p"), island(length, width, nets, "PSUM", "p"), dummy(length, width, "VDD", "p")]
         bands.append({"w": width, "groups": [group(row, "VDD", "p", x)]})
     return bands
+
+
+def check_centroid(bands):
+    """Stop unless XQ's centroid lies on XQO's, and return that offset and the crest pair's.
+
+    The crest pair is XQ and XQX against XQO and XQO2. Each band's y is its tie strip's.
+    """
+    where = {}
+    for band in bands:
+        for grp in band["groups"]:
+            for item in grp["islands"]:
+                if item["gate"] in ("QG", "QG2"):
+                    where.setdefault((item["gate"], item["nets"][1]), []).append(
+                        (item["x"] + item["span"] / 2, band["y"]))
+
+    def offset(diode, copy):
+        ends = [[point for key in keys for point in where[key]] for keys in (diode, copy)]
+        (dx, dy), (cx, cy) = ([sum(axis) / len(points) for axis in zip(*points)] for points in ends)
+        return dx - cx, dy - cy
+
+    default = offset([("QG", "QD")], [("QG", "FOUT")])
+    crest = offset([("QG", "QD"), ("QG2", "QD")], [("QG", "FOUT"), ("QG2", "FOUT2")])
+    if max(map(abs, default)) > GRID:
+        sys.exit(f"XQ's centroid is ({default[0]:.3f}, {default[1]:.3f}) um off XQO's")
+    return [tuple(snap(value) for value in pair) for pair in (default, crest)]
 
 
 # drawing
@@ -396,9 +427,11 @@ def build():
     step = max(band_height(remainder[0]) / remainder[0]["steps"], band_height(remainder[1]) / remainder[1]["steps"])
     y = 1.0
     for band in remainder:
+        band["y"] = y
         rising, top = draw.band(band, y)
         end = draw.channel(rising, top)
         y = snap(y + step * band["steps"]) if "steps" in band else end
+    offsets = check_centroid(remainder)
 
     # quad rows at one pitch, so the mirrored halves share the centroid, with room for a well wall
     pitch = snap(max([band_height(band) for band in quad] + [row_height(quad[0]) + 0.4 + WALL + WELL_SPACE + 0.2]))
@@ -428,17 +461,19 @@ def build():
     # thick gate oxide over the whole core
     box = draw.cell.bounding_box()
     draw.rect(THICKOX, box[0][0] - 0.6, box[0][1] - 0.6, box[1][0] + 0.6, box[1][1] + 0.6)
-    return draw.cell
+    return draw.cell, offsets
 
 
 def main():
-    cell = build()
+    cell, (default, crest) = build()
     library = gdstk.Library(CELL, unit=1e-6, precision=1e-9)
     library.add(cell)
     OUT.parent.mkdir(parents=True, exist_ok=True)
     library.write_gds(OUT)
     (x0, y0), (x1, y1) = cell.bounding_box()
     print(f"{OUT.relative_to(ROOT)}: {CELL}, {x1 - x0:.2f} x {y1 - y0:.2f} um")
+    print(f"centroid offsets: XQ on XQO ({default[0]:.3f}, {default[1]:.3f}) um, "
+          f"XQ and XQX on XQO and XQO2 ({crest[0]:.3f}, {crest[1]:.3f}) um")
 
 
 if __name__ == "__main__":

@@ -1,11 +1,11 @@
 * FoyRMS top level
-.subckt foyrms VDD VSS IIN I0 EN IRMS
+.subckt foyrms VDD VSS IIN I0 EN CREST CAVG IRMS
 
-XGEN VDD VSS I0 IDIV V2 NCAS PCAS PBIAS IB IFLOOR IDIV2 QG F foyrms_v2gen
-XCORE VDD VSS IIN V2 IDIV2 F NCAS PCAS PSUM QG foyrms_sqdiv
-XLPF VDD VSS F IF IB PG NG V2P foyrms_lpf
-XMIR VDD VSS IF IFLOOR NCAS IRMS IDIV2 IDIV foyrms_mirror
-XPD VDD VSS EN I0 IIN V2 NCAS PCAS PBIAS IDIV IDIV2 PSUM F PG NG IF IFLOOR V2P QG foyrms_pdown
+XGEN VDD VSS I0 IDIV V2 NCAS PCAS PBIAS IB IFLOOR IDIV2 QG CAVG PBC foyrms_v2gen
+XCORE VDD VSS IIN V2 IDIV2 CAVG NCAS PCAS PSUM QG QGC foyrms_sqdiv
+XLPF VDD VSS CAVG IF IB PG NG V2P foyrms_lpf
+XMIR VDD VSS IF IFLOOR NCAS IRMS IDIV2 IDIV IFC foyrms_mirror
+XPD VDD VSS EN I0 IIN V2 NCAS PCAS PBIAS IDIV IDIV2 PSUM CAVG PG NG IF IFLOOR V2P QG CREST QGC IFC PBC foyrms_pdown
 
 * estimated wire loads
 * Routing between blocks is not drawn yet, so every inter-block net carries a
@@ -14,7 +14,7 @@ CW1 IIN VSS 60f
 CW2 V2 VSS 40f
 CW3 IDIV VSS 60f
 CW4 IDIV2 VSS 60f
-CW5 F VSS 80f
+CW5 CAVG VSS 80f
 CW6 IF VSS 40f
 CW7 IB VSS 40f
 CW8 IFLOOR VSS 40f
@@ -29,4 +29,9 @@ CW21 QG VSS 60f
 CW17 I0 VSS 40f
 CW18 IRMS VSS 40f
 CW19 EN VSS 20f
+CW22 CREST VSS 20f
+CW23 CAVG VSS 100f
+CW24 QGC VSS 40f
+CW25 IFC VSS 60f
+CW26 PBC VSS 40f
 .ends foyrms

@@ -49,9 +49,24 @@ XM4c IF V2P c2 C3 sg13_hv_pmos w=30u l=10u ng=3 as=10.2e-12 ad=10.2e-12 ps=62.04
 * With an ideal current source on F the operating point can run away in rhigh, so we give such
 * testbenches a .nodeset on F or .option rshunt=1e12.
 XRf X F VSS rhigh w=1u l=337u $ about 500k, pole 1.7 kHz with Rinv
-XC1 F VSS cap_cmim w=155.5e-6 l=155.5e-6 $ 4x 36.3 pF
-XC2 F VSS cap_cmim w=155.5e-6 l=155.5e-6 $ 4x 36.3 pF
-XC3 F VSS cap_cmim w=155.5e-6 l=155.5e-6 $ 4x 36.3 pF
-XC4 F VSS cap_cmim w=155.5e-6 l=155.5e-6 $ 4x 36.3 pF
+* 18 devices of 73.3 um square (5373 um2, 8.06 pF): MIM.g allows at most 5625 um2 a device
+XC1 F VSS cap_cmim w=73.3e-6 l=73.3e-6
+XC2 F VSS cap_cmim w=73.3e-6 l=73.3e-6
+XC3 F VSS cap_cmim w=73.3e-6 l=73.3e-6
+XC4 F VSS cap_cmim w=73.3e-6 l=73.3e-6
+XC5 F VSS cap_cmim w=73.3e-6 l=73.3e-6
+XC6 F VSS cap_cmim w=73.3e-6 l=73.3e-6
+XC7 F VSS cap_cmim w=73.3e-6 l=73.3e-6
+XC8 F VSS cap_cmim w=73.3e-6 l=73.3e-6
+XC9 F VSS cap_cmim w=73.3e-6 l=73.3e-6
+XC10 F VSS cap_cmim w=73.3e-6 l=73.3e-6
+XC11 F VSS cap_cmim w=73.3e-6 l=73.3e-6
+XC12 F VSS cap_cmim w=73.3e-6 l=73.3e-6
+XC13 F VSS cap_cmim w=73.3e-6 l=73.3e-6
+XC14 F VSS cap_cmim w=73.3e-6 l=73.3e-6
+XC15 F VSS cap_cmim w=73.3e-6 l=73.3e-6
+XC16 F VSS cap_cmim w=73.3e-6 l=73.3e-6
+XC17 F VSS cap_cmim w=73.3e-6 l=73.3e-6
+XC18 F VSS cap_cmim w=73.3e-6 l=73.3e-6
 
 .ends foyrms_lpf

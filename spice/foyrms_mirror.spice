@@ -1,5 +1,5 @@
 * FoyRMS output and divisor mirror
-.subckt foyrms_mirror VDD VSS IF IFLOOR NCAS IRMS IDIV2 IDIV
+.subckt foyrms_mirror VDD VSS IF IFLOOR NCAS IRMS IDIV2 IDIV IFC
 
 * Reference unit
 * Every unit of the group is two 1.6u/10u segments in series (W/L 0.08, 32 um2), four times the
@@ -25,6 +25,9 @@ Xdiv2A div2_mid IF div2_seg VSS sg13_hv_nmos w=64u l=10u ng=40 as=2.176e-11 ad=2
 Xdiv2B div2_seg IF VSS VSS sg13_hv_nmos w=64u l=10u ng=40 as=2.176e-11 ad=2.176e-11 ps=1.824e-04 pd=1.824e-04
 * 2 floor units: 2f
 Xdiv2_floor div2_mid IFLOOR VSS VSS sg13_hv_nmos w=1.6u l=10u ng=2 as=5.44e-13 ad=5.44e-13 ps=4.56e-06 pd=4.56e-06
+* 40 crest units on IFC: 80 If in crest mode
+Xdiv2cA div2_mid IFC div2c_seg VSS sg13_hv_nmos w=64u l=10u ng=40 as=2.176e-11 ad=2.176e-11 ps=1.824e-04 pd=1.824e-04
+Xdiv2cB div2c_seg IFC VSS VSS sg13_hv_nmos w=64u l=10u ng=40 as=2.176e-11 ad=2.176e-11 ps=1.824e-04 pd=1.824e-04
 * 40 cascode units of W=8u L=2u (32 fingers of 10u): matches the IRMS cascode
 Xdiv2_cas IDIV2 NCAS div2_mid div2_mid sg13_hv_nmos w=320u l=2u ng=32 as=1.088e-10 ad=1.088e-10 ps=0.00066176 pd=0.00066176
 Xiso_div2_cas div2_mid VDD VSS isolbox l=91e-6 w=14e-6
@@ -35,6 +38,11 @@ XdivA div_mid IF div_seg VSS sg13_hv_nmos w=32u l=10u ng=20 as=1.088e-11 ad=1.08
 XdivB div_seg IF VSS VSS sg13_hv_nmos w=32u l=10u ng=20 as=1.088e-11 ad=1.088e-11 ps=9.12e-05 pd=9.12e-05
 * 1 floor unit: f
 Xdiv_floor div_mid IFLOOR VSS VSS sg13_hv_nmos w=0.8u l=10u ng=1 as=2.72e-13 ad=2.72e-13 ps=2.28e-06 pd=2.28e-06
+* 20 crest units on IFC: 40 If in crest mode
+* The crest units share the cascode with the others. Doubling its current raises its VGS by about
+* 25 mV, which the two L=10u segments below hardly see.
+XdivcA div_mid IFC divc_seg VSS sg13_hv_nmos w=32u l=10u ng=20 as=1.088e-11 ad=1.088e-11 ps=9.12e-05 pd=9.12e-05
+XdivcB divc_seg IFC VSS VSS sg13_hv_nmos w=32u l=10u ng=20 as=1.088e-11 ad=1.088e-11 ps=9.12e-05 pd=9.12e-05
 * 20 cascode units of W=8u L=2u (16 fingers of 10u): half the IDIV2 cascode, same density
 Xdiv_cas IDIV NCAS div_mid div_mid sg13_hv_nmos w=160u l=2u ng=16 as=5.44e-11 ad=5.44e-11 ps=0.00033088 pd=0.00033088
 Xiso_div_cas div_mid VDD VSS isolbox l=47e-6 w=14e-6

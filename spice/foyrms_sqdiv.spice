@@ -1,5 +1,5 @@
 * FoyRMS squarer/divider core
-.subckt foyrms_sqdiv VDD VSS IIN V2 IDIV2 F NCAS PCAS PSUM QG
+.subckt foyrms_sqdiv VDD VSS IIN V2 IDIV2 F NCAS PCAS PSUM QG QG2
 
 * Every constant-sum device is two 30u/10u segments in series (W/L 1.5, 600 um2). The drain
 * segment takes almost all of VDS, so the composite sees half the drain sensitivity of one
@@ -39,4 +39,12 @@ XQCC IDIV2 NCAS QD VSS sg13_hv_nmos w=176u l=2u ng=22 as=5.984e-11 ad=5.984e-11 
 XQ QD QG VSS VSS sg13_hv_nmos w=88u l=10u ng=11 as=2.992e-11 ad=2.992e-11 ps=177.36u pd=177.36u  $ 11 units of 8/10, one more than 10 for the measured square-law excess
 XQO FOUT QG VSS VSS sg13_hv_nmos w=8u l=10u ng=1 as=2.72e-12 ad=2.72e-12 ps=17.36u pd=17.36u  $ 1 unit, Isq/11; 80 um2 for matching
 XQC F NCAS FOUT VSS sg13_hv_nmos w=16u l=2u ng=2 as=5.44e-12 ad=5.44e-12 ps=33.36u pd=33.36u  $ 1/11 of XQCC: low VGS, so XQO keeps its VDS at the Isq peak
+
+* crest units
+* With the divisor at Irms a second copy doubles the draw from F, and a twelfth diode unit takes
+* out the larger square-law excess of peaks below 1.5 divisors. Their gate line QG2 is switched
+* between QG and VSS in foyrms_pdown. XQO2 has its own cascode so XQO's VDS does not move.
+XQX QD QG2 VSS VSS sg13_hv_nmos w=8u l=10u ng=1 as=2.72e-12 ad=2.72e-12 ps=17.36u pd=17.36u  $ twelfth unit of XQ: output scaled by sqrt(11/12)
+XQO2 FOUT2 QG2 VSS VSS sg13_hv_nmos w=8u l=10u ng=1 as=2.72e-12 ad=2.72e-12 ps=17.36u pd=17.36u  $ same unit as XQO
+XQC2 F NCAS FOUT2 VSS sg13_hv_nmos w=16u l=2u ng=2 as=5.44e-12 ad=5.44e-12 ps=33.36u pd=33.36u  $ same as XQC
 .ends foyrms_sqdiv

@@ -1,5 +1,5 @@
 * FoyRMS V2 generator and bias block
-.subckt foyrms_v2gen VDD VSS I0 IDIV V2 NCAS PCAS PBIAS IBLPF IFLOOR IDIV2 QG F
+.subckt foyrms_v2gen VDD VSS I0 IDIV V2 NCAS PCAS PBIAS IBLPF IFLOOR IDIV2 QG F PBC
 
 * I0 reference diode
 XN0 I0 I0 VSS VSS sg13_hv_nmos w=10u l=10u ng=10 as=3.4e-12 ad=3.4e-12 ps=26.8u pd=26.8u  $ 10 units of 1/10, 0.5 uA each, I0 near 1 V
@@ -51,4 +51,6 @@ XCREM IDIV2 VSS cap_cmim w=36.5e-6 l=36.5e-6  $ 2 pF: 55 degrees or more from th
 * 1:11 copy back to F.
 XKA IDIV2 PBIAS VDD VDD sg13_hv_pmos w=22u l=10u ng=11 as=7.48e-12 ad=7.48e-12 ps=45.36u pd=45.36u  $ 11 units, 0.44 uA
 XKF F PBIAS VDD VDD sg13_hv_pmos w=2u l=10u ng=1 as=6.8e-13 ad=6.8e-13 ps=5.36u pd=5.36u  $ 1 unit, 40 nA into F
+XKA2 IDIV2 PBC VDD VDD sg13_hv_pmos w=2u l=10u ng=1 as=6.8e-13 ad=6.8e-13 ps=5.36u pd=5.36u  $ crest unit: 12 units for the 12 diode units
+XKF2 F PBC VDD VDD sg13_hv_pmos w=2u l=10u ng=1 as=6.8e-13 ad=6.8e-13 ps=5.36u pd=5.36u  $ crest unit: returns the second XQO copy
 .ends foyrms_v2gen

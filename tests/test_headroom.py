@@ -39,3 +39,15 @@ def test_a_probe_with_no_finger_fails():
     extracted = headroom.instances(EXTRACTED.replace("X7 PSUM V2", "X7 PSUM V3"), "foyrms_sqdiv")
     with pytest.raises(measure.MeasurementError, match="xm2a"):
         headroom.rename(DECK, schematic, extracted)
+
+
+def test_row_parameters_replace_the_deck_defaults():
+    deck = ".param irms=40u\n.param crest=0\nIIN 0 IINX sin(0 {irms})\n"
+    changed = headroom.parameters(deck, {"SIGNOFF_IRMS": "20u", "SIGNOFF_CREST": "1"})
+    assert ".param irms=20u\n.param crest=1\n" in changed
+    assert headroom.parameters(deck, {}) == deck
+
+
+def test_row_parameter_missing_from_the_deck_fails():
+    with pytest.raises(measure.MeasurementError, match="crest"):
+        headroom.parameters(".param irms=40u\n", {"SIGNOFF_CREST": "1"})

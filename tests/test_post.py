@@ -36,14 +36,21 @@ def test_loop_sine_error_is_signed_against_stimulus_rms(tmp_path, capsys, gain):
     assert values["irms_in_ua"] == pytest.approx(20.0, rel=1e-3)
 
 
-def test_sqdiv_dc_reads_the_quotient_at_loop_scale(tmp_path, capsys):
-    for divisor_ua, gain in ((2, 1.2), (10, 1.05), (20, 1.0)):
-        divisor = divisor_ua * 1e-6
+def write_sqdiv_runs(folder, gains, delivered=1.0):
+    """Ramps of the sqdiv_dc bench with a quotient of the given gain over the divisor that the mirror delivers."""
+    for divisor_ua, gain in zip(post.DIVISORS_UA, gains):
+        divisor = delivered * divisor_ua * 1e-6
         time = np.linspace(0.0, 4e-3 + 2 * post.RAMP, 44001)
         iin = np.interp(time, [0, 1e-3, 1e-3 + post.RAMP, 2e-3 + post.RAMP, 4e-3 + post.RAMP, 4e-3 + 2 * post.RAMP],
-                        [0, 0, 8 * divisor, 0, 0, -8 * divisor])
+                        [0, 0, 8 * divisor_ua * 1e-6, 0, 0, -8 * divisor_ua * 1e-6])
         quotient = gain * np.minimum(iin**2 / (8 * divisor), divisor)
-        write_wrdata(tmp_path / f"sqdiv_dc_{divisor_ua}u.txt", time, iin, quotient / post.LOOP_SCALE)
+        pin = 0.9 + 2e4 * iin
+        write_wrdata(folder / f"sqdiv_dc_{divisor_ua}u.txt", time, iin, quotient / post.LOOP_SCALE,
+                     np.full_like(time, divisor), pin)
+
+
+def test_sqdiv_dc_reads_the_quotient_at_loop_scale(tmp_path, capsys):
+    write_sqdiv_runs(tmp_path, (1.2, 1.05, 1.0))
     post.sqdiv_dc(tmp_path)
     values = figures(capsys.readouterr().out)
     assert values["error_fs_pct_2u"] == pytest.approx(20.0, rel=1e-3)
@@ -51,6 +58,21 @@ def test_sqdiv_dc_reads_the_quotient_at_loop_scale(tmp_path, capsys):
     assert values["error_fs_pct_20u"] == pytest.approx(0.0, abs=1e-6)
     assert values["error_fs_pct"] == pytest.approx(20.0, rel=1e-3)
     assert values["reversal_pct"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_sqdiv_dc_judges_against_the_delivered_divisor(tmp_path, capsys):
+    # a quotient exact over a divisor 3% above the setting is no error of the squarer/divider
+    write_sqdiv_runs(tmp_path, (1.0, 1.0, 1.0), delivered=1.03)
+    post.sqdiv_dc(tmp_path)
+    values = figures(capsys.readouterr().out)
+    assert values["divisor_ua_10u"] == pytest.approx(10.3, rel=1e-4)
+    assert values["error_fs_pct"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_sqdiv_dc_divisor_far_from_its_setting_fails(tmp_path):
+    write_sqdiv_runs(tmp_path, (1.0, 1.0, 1.0), delivered=0.5)
+    with pytest.raises(measure.MeasurementError, match="divisor"):
+        post.sqdiv_dc(tmp_path)
 
 
 def test_sqdiv_dc_missing_divisor_file_fails(tmp_path):
@@ -86,3 +108,60 @@ def test_post_empty_file_fails(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert post.main(["post", "startup"]) == 1
     assert "no data" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("final", [50e-9, 120e-9])
+def test_startup_prints_the_settled_output_with_its_sign(tmp_path, capsys, final):
+    time = np.linspace(0.0, 5e-3, 5001)
+    output = final * (1 - np.exp(-time / 0.3e-3))
+    write_wrdata(tmp_path / "startup.txt", time, output)
+    post.startup(tmp_path)
+    assert figures(capsys.readouterr().out)["irms_na"] == pytest.approx(final * 1e9, rel=1e-3)
+
+
+def test_startup_keeps_a_negative_sign(tmp_path, capsys):
+    time = np.linspace(0.0, 5e-3, 5001)
+    write_wrdata(tmp_path / "startup.txt", time, np.full_like(time, -3e-9))
+    post.startup(tmp_path)
+    assert figures(capsys.readouterr().out)["irms_na"] == pytest.approx(-3.0, rel=1e-6)
+
+
+def test_startup_unsettled_record_fails(tmp_path):
+    # still rising by about 10% a window at the end of the run
+    time = np.linspace(0.0, 5e-3, 5001)
+    output = 150e-9 * (1 - np.exp(-time / 5e-3))
+    write_wrdata(tmp_path / "startup.txt", time, output)
+    with pytest.raises(measure.MeasurementError, match="not settled"):
+        post.startup(tmp_path)
+
+
+def write_headroom(folder, margins):
+    """Ten periods of constant margins (V) in the headroom bench's column order, then V(F) and the output."""
+    time = np.linspace(0.0, 2e-3, 2001)
+    columns = [np.full_like(time, margins.get(name, 0.5)) for name in post.HEADROOM_COLUMNS]
+    write_wrdata(folder / "headroom.txt", time, *columns, np.full_like(time, 1.0), np.full_like(time, 40e-6))
+
+
+@pytest.mark.parametrize("low, high", [("m3c", "pg"), ("pg", "m3c")])
+def test_headroom_takes_the_least_margin(tmp_path, capsys, low, high):
+    write_headroom(tmp_path, {low: 0.12, high: 0.18})
+    post.headroom(tmp_path, crest=False)
+    values = figures(capsys.readouterr().out)
+    assert values["margin_mv"] == pytest.approx(120.0)
+    assert values[f"margin_{high}_mv"] == pytest.approx(180.0)
+
+
+def test_headroom_counts_the_crest_cascode_in_crest_mode_only(tmp_path, capsys):
+    # an idle crest cascode has no meaningful margin in the default mode
+    write_headroom(tmp_path, {"qc2": 0.03, "m3c": 0.16})
+    post.headroom(tmp_path, crest=False)
+    assert figures(capsys.readouterr().out)["margin_mv"] == pytest.approx(160.0)
+    post.headroom(tmp_path, crest=True)
+    assert figures(capsys.readouterr().out)["margin_mv"] == pytest.approx(30.0)
+
+
+def test_headroom_short_record_fails(tmp_path):
+    time = np.linspace(0.0, 2e-3, 11)
+    write_wrdata(tmp_path / "headroom.txt", time, time)
+    with pytest.raises(measure.MeasurementError, match="columns"):
+        post.headroom(tmp_path, crest=False)
