@@ -16,8 +16,9 @@ BLOCK_DECKS = {
     "squarer": ROOT / "benches/sqdiv_dc.sp",
     "mirror": ROOT / "benches/model_mirror.sp",
     "filter": ROOT / "benches/lpf.sp",
+    "powerdown": ROOT / "benches/powerdown.sp",
+    "gate": ROOT / "benches/model_gate.sp",
 }
-DIVISORS_UA = (2, 10, 20)
 
 # Design ratios that the fit leaves alone: with the 1:11 remainder copy judged at the loop's scale
 # of ten, IDIV2 enters the quotient at 10/11, and so does the keep-alive.
@@ -28,6 +29,23 @@ KEEP_ALIVE = 0.44e-6
 MIRROR_STEPS = (50e-9, 100e-9, 250e-9, 500e-9, 750e-9, 1e-6)
 MIRROR_HOLD = 1e-3
 MIRROR_WINDOW = 0.2e-3
+
+# The filter's draw at which benches/model_gate.sp takes the mirror's AC transfer
+GATE_DRAW = 250e-9
+
+# Largest distance of a mirror output from its line, as a share of its top step
+MIRROR_LINEARITY = 0.01
+
+# Mirror units per If on IDIV: 20 by default, 40 in crest mode. IDIV2 has twice as many.
+DIVISOR_UNITS = 20
+CREST_UNITS = 40
+
+# The input pin is judged as a line over the span that the loop's sine uses, three divisors each way.
+PIN_SPAN = 3
+
+# The powerdown bench's input steps, each read over the last 0.1 ms before its end
+POWERDOWN_STEPS = ((300e-6, 0.0), (600e-6, 20e-6), (900e-6, -20e-6))
+POWERDOWN_WINDOW = 100e-6
 
 # Weight of points beyond three divisors: the sine of the loop stays below 2.83.
 CLIP_WEIGHT = 0.25
@@ -159,12 +177,44 @@ def fit_squarer(iin, quotient, divisor, ic):
 
 
 def squarer_points(path, divisor):
-    """Input and loop-scale quotient on the ramps of one sqdiv_dc run, to eight divisors."""
-    time, (iin, drawn) = measure.read_columns(path, 2)
-    quotient = post.LOOP_SCALE * drawn
-    ramps = ((time >= 1e-3) & (time <= 1e-3 + post.RAMP)) | (time >= 4e-3 + post.RAMP)
-    keep = ramps & (np.abs(iin) <= 8 * divisor)
-    return iin[keep], quotient[keep]
+    """Input and loop-scale quotient on the ramps of one sqdiv_dc run, to eight divisors, and the divisor."""
+    iin, quotient, _, measured, _ = post.sqdiv_run(path)
+    keep = np.abs(iin) <= 8 * divisor
+    return iin[keep], quotient[keep], measured
+
+
+def core_zero(zero, divisor, mirror):
+    """The squarer's zero without the bench mirror's share.
+
+    The bench sets its divisor through the output mirror, so the fitted zero holds
+    COPY (IDIV2 - 2 IDIV) of that mirror. The model subtracts the same term at its own divisor and
+    mode, so we take it out here.
+    """
+    filtered = (divisor - mirror["floor1"]) / (DIVISOR_UNITS * mirror["kdiv"])
+    twice = 2 * DIVISOR_UNITS * mirror["kdiv2"] * filtered + mirror["floor2"]
+    return zero + COPY * (twice - 2 * divisor)
+
+
+def pin_points(path):
+    """Input current and IIN pin voltage on the ramps of one sqdiv_dc run."""
+    iin, _, pin, _, _ = post.sqdiv_run(path)
+    return iin, pin
+
+
+def fit_pin(iin, pin, divisor):
+    """Pin voltage at zero input and input resistance, a line over PIN_SPAN divisors each way."""
+    iin = np.asarray(iin, dtype=float)
+    pin = np.asarray(pin, dtype=float)
+    if iin.shape != pin.shape:
+        raise measure.MeasurementError(f"pin data at {divisor * 1e6:g} uA: unequal input and voltage")
+    span = PIN_SPAN * divisor
+    inside = np.abs(iin) <= span
+    if inside.sum() < 10 or iin[inside].max() < 0.9 * span or iin[inside].min() > -0.9 * span:
+        raise measure.MeasurementError(f"pin data at {divisor * 1e6:g} uA do not span {PIN_SPAN} divisors each way")
+    rin, vin = fit_line(iin[inside], pin[inside])
+    if rin <= 0:
+        raise measure.MeasurementError(f"pin voltage at {divisor * 1e6:g} uA does not rise with the input")
+    return {"vin": vin, "rin": rin}
 
 
 def fit_line(x, y):
@@ -174,7 +224,7 @@ def fit_line(x, y):
 
 
 def mirror_steps(path):
-    """Step averages of filter output, IRMS, IDIV2, IDIV, supply, divisor offset and input pin."""
+    """Step averages of filter output, IRMS, IDIV2, IDIV, supply, filter input drop, gate line and divisor offset."""
     time, columns = measure.read_columns(path, 8)
     if time[-1] < len(MIRROR_STEPS) * MIRROR_HOLD - 1e-9:
         raise measure.MeasurementError(f"{path}: run ends at {time[-1]:g} s, before the last step")
@@ -182,29 +232,130 @@ def mirror_steps(path):
     for k in range(len(MIRROR_STEPS)):
         stop = (k + 1) * MIRROR_HOLD
         rows.append([measure.window_mean(time, column, stop - MIRROR_WINDOW, stop) for column in columns])
-    filtered, out, div2, div, supply, _, offset, pin = np.array(rows).T
+    filtered, out, div2, div, supply, drop, gate, offset = np.array(rows).T
     return {"draw": np.array(MIRROR_STEPS), "if": filtered, "irms": -out, "idiv2": div2, "idiv": div,
-            "supply": -supply, "ic": offset, "vin": pin}
+            "supply": -supply, "drop": drop, "gate": gate, "ic": offset}
 
 
-def fit_mirror(steps):
-    """Filter gain and offset, mirror ratios and floors, divisor offset and supply current."""
+# reference unit of the output mirror, the same law as in model/foyrms.va
+
+def reference(gate, ispec, vmir, sgate):
+    """Current of the reference unit at gate voltage `gate`: moderate inversion, weak to strong."""
+    x = (np.asarray(gate, dtype=float) - vmir) / sgate
+    return ispec * np.logaddexp(0.0, x) ** 2
+
+
+def reference_gm(current, ispec, sgate):
+    """Transconductance of the reference unit at a current."""
+    root = math.sqrt(current / ispec)
+    return 2 * math.sqrt(current * ispec) * (1 - math.exp(-root)) / sgate
+
+
+def fit_reference(current, gate):
+    """Specific current, threshold and slope of the reference unit from its gate voltage at DC steps."""
+    current = np.asarray(current, dtype=float)
+    gate = np.asarray(gate, dtype=float)
+    if current.size < 4 or current.shape != gate.shape or np.any(current <= 0):
+        raise measure.MeasurementError("the mirror's gate line needs four or more steps of positive current")
+    order = np.argsort(current)
+    if np.any(np.diff(gate[order]) <= 0):
+        raise measure.MeasurementError("the mirror's gate line does not rise with the filter's output")
+
+    def error(vmir, sgate):
+        shape = 2 * np.log(np.logaddexp(0.0, (gate - vmir) / sgate))
+        log_ispec = float(np.mean(np.log(current) - shape))
+        return float(np.sum((np.log(current) - log_ispec - shape) ** 2)), log_ispec
+
+    # threshold and slope on a grid, then a simplex
+    trials = [(v, g) for g in np.geomspace(0.02, 0.5, 25) for v in np.linspace(gate.min() - 0.6, gate.min() + 0.1, 36)]
+    vmir, sgate = min(trials, key=lambda trial: error(*trial)[0])
+    theta, _ = nelder_mead(lambda t: error(t[0], math.exp(t[1]))[0], [vmir, math.log(sgate)], [0.02, 0.1])
+    vmir, sgate = float(theta[0]), math.exp(theta[1])
+    return {"ispec": math.exp(error(vmir, sgate)[1]), "vmir": vmir, "sgate": sgate}
+
+
+def gate_capacitance(path, current, law):
+    """Capacitance of the mirror's gate line from the pole of its AC transfer at a current."""
+    frequency, (gain,) = measure.read_columns(path, 1)
+    pole = measure.corner_frequency(frequency, gain)
+    return reference_gm(current, law["ispec"], law["sgate"]) / (2 * math.pi * pole)
+
+
+def fit_filter_dc(steps):
+    """Filter gain and offset, and the resistance and voltage drop from VDD behind its input."""
     gfilt, ifoff = fit_line(steps["draw"], steps["if"])
+    rfilt, vfilt = fit_line(steps["draw"], steps["drop"])
+    if gfilt <= 0:
+        raise measure.MeasurementError("the filter's output does not rise with its draw")
+    if rfilt <= 0:
+        raise measure.MeasurementError("the filter's input does not fall with its draw")
+    return {"gfilt": gfilt, "ifoff": ifoff, "rfilt": rfilt, "vfilt": vfilt}
+
+
+def linear_steps(steps, outputs=("irms", "idiv2", "idiv")):
+    """The lowest steps over which every mirror output stays on its line, four at least.
+
+    At slow_cold in crest mode IDIV2 runs out of headroom on the top step, and a line through
+    it would give the model a divisor that grows slower than twice IDIV, so the steps from the
+    first one off the line are left out.
+    """
     filtered = steps["if"]
-    if np.any(filtered <= 0):
+    worst = math.inf
+    for count in range(filtered.size, 3, -1):
+        worst = 0.0
+        for key in outputs:
+            output = steps[key][:count]
+            slope, intercept = fit_line(filtered[:count], output)
+            worst = max(worst, float(np.max(np.abs(output - slope * filtered[:count] - intercept)) / np.max(output)))
+        if worst <= MIRROR_LINEARITY:
+            return count
+    raise measure.MeasurementError(f"the mirror is off its line by {worst:.2%} of full scale on its lowest four steps")
+
+
+def fit_mirror(steps, units=DIVISOR_UNITS):
+    """Mirror ratios and floors, and supply current, with `units` nominal on IDIV and twice on IDIV2."""
+    if np.any(steps["if"] <= 0):
         raise measure.MeasurementError("the filter's output is not positive at every step")
-    krms = float(np.sum(steps["irms"] * filtered) / np.sum(filtered * filtered)) / 40
-    slope2, floor2 = fit_line(filtered, steps["idiv2"])
-    slope1, floor1 = fit_line(filtered, steps["idiv"])
-    iqrms, iq0 = fit_line(steps["irms"], steps["supply"])
-    return {"gfilt": gfilt, "ifoff": ifoff, "krms": krms, "kdiv2": slope2 / 40, "floor2": floor2,
-            "kdiv": slope1 / 20, "floor1": floor1, "ic": float(np.mean(steps["ic"])),
-            "iq0": iq0, "iqrms": iqrms, "vin": float(np.mean(steps["vin"]))}
+    count = linear_steps(steps)
+    filtered, irms = steps["if"][:count], steps["irms"][:count]
+    krms = float(np.sum(irms * filtered) / np.sum(filtered * filtered)) / 40
+    slope2, floor2 = fit_line(filtered, steps["idiv2"][:count])
+    slope1, floor1 = fit_line(filtered, steps["idiv"][:count])
+    iqrms, iq0 = fit_line(irms, steps["supply"][:count])
+    return {"krms": krms, "kdiv2": slope2 / (2 * units), "floor2": floor2, "kdiv": slope1 / units,
+            "floor1": floor1, "iq0": iq0, "iqrms": iqrms}
 
 
 def fit_filter(path):
     frequency, (gain,) = measure.read_columns(path, 1)
     return {"fpole": measure.corner_frequency(frequency, gain)}
+
+
+def filter_capacitance(rfilt, fpole):
+    """Capacitance on the filter's input that puts its pole at fpole behind rfilt."""
+    if rfilt <= 0 or fpole <= 0:
+        raise measure.MeasurementError(f"no filter capacitance for {rfilt:.4g} ohm and {fpole:.4g} Hz")
+    return 1 / (2 * math.pi * rfilt * fpole)
+
+
+def powerdown_steps(path):
+    """Supply current and IIN pin voltage with EN low, averaged at each input step of the powerdown bench."""
+    time, (supply, pin) = measure.read_columns(path, 2)
+    last = POWERDOWN_STEPS[-1][0]
+    if time[-1] < last - 1e-9:
+        raise measure.MeasurementError(f"{path}: run ends at {time[-1]:g} s, before the last step")
+    supplies = [measure.window_mean(time, supply, stop - POWERDOWN_WINDOW, stop) for stop, _ in POWERDOWN_STEPS]
+    pins = [measure.window_mean(time, pin, stop - POWERDOWN_WINDOW, stop) for stop, _ in POWERDOWN_STEPS]
+    return {"iin": np.array([current for _, current in POWERDOWN_STEPS]), "supply": np.array(supplies),
+            "pin": np.array(pins)}
+
+
+def fit_powerdown(steps):
+    """Leakage, the step of largest magnitude, and the input pin's shunt resistance with EN low."""
+    rinoff, _ = fit_line(steps["iin"], steps["pin"])
+    if rinoff <= 0:
+        raise measure.MeasurementError("with EN low the input pin does not follow the input")
+    return {"ileak": measure.worst_signed(steps["supply"]), "rinoff": rinoff}
 
 
 def block_deck(path, header, netlist):
@@ -243,12 +394,30 @@ def run_blocks(folder, header, netlist):
 
 def parameters(folder):
     """Every model parameter from the block results in folder."""
-    found = fit_mirror(mirror_steps(folder / "model_mirror.txt"))
-    found.update(fit_filter(folder / "lpf.txt"))
-    for index, divisor_ua in enumerate(DIVISORS_UA, 1):
-        divisor = divisor_ua * 1e-6
-        iin, quotient = squarer_points(folder / f"sqdiv_dc_{divisor_ua}u.txt", divisor)
+    steps = mirror_steps(folder / "model_mirror.txt")
+    found = fit_filter_dc(steps)
+    found["ic"] = float(np.mean(steps["ic"]))
+    mirror = fit_mirror(steps)
+    found.update(mirror)
+    crest = fit_mirror(mirror_steps(folder / "model_mirror_crest.txt"), CREST_UNITS)
+    found.update({f"{key}c": value for key, value in crest.items()})
+    found["cfilt"] = filter_capacitance(found["rfilt"], fit_filter(folder / "lpf.txt")["fpole"])
+
+    law = fit_reference(steps["if"], steps["gate"])
+    found.update(law)
+    current = found["gfilt"] * GATE_DRAW + found["ifoff"]
+    found["cgate"] = gate_capacitance(folder / "model_gate.txt", current, law)
+    found["cgatec"] = gate_capacitance(folder / "model_gate_crest.txt", current, law) - found["cgate"]
+    if found["cgatec"] < 0:
+        raise measure.MeasurementError("the gate line is lighter in crest mode than without it")
+    found.update(fit_powerdown(powerdown_steps(folder / "powerdown.txt")))
+
+    for index, divisor_ua in enumerate(post.DIVISORS_UA, 1):
+        path = folder / f"sqdiv_dc_{divisor_ua}u.txt"
+        iin, quotient, divisor = squarer_points(path, divisor_ua * 1e-6)
         fitted = fit_squarer(iin, quotient, divisor, found["ic"])
+        fitted["zero"] = core_zero(fitted["zero"], divisor, mirror)
+        fitted.update(fit_pin(*pin_points(path), divisor))
         found[f"div{index}"] = divisor
         for key, value in fitted.items():
             found[f"{key}{index}"] = value

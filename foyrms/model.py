@@ -1,15 +1,19 @@
-"""Model benches as commands: python3 -m foyrms.model fit|sweep|crest."""
+"""Model benches as commands: python3 -m foyrms.model fit|sweep|crest|check."""
 
+import os
 import re
 import sys
 
 from foyrms import extract, measure, post
 
 LOOP_DECK = extract.ROOT / "benches/loop_sine.sp"
-TRANSISTORS = re.compile(r"^XDUT VDD 0 IIN I0 EN IRMS foyrms\s*$", re.MULTILINE | re.IGNORECASE)
+PINS = "VDD 0 IIN I0 EN CREST CAVG IRMS"
+TRANSISTORS = re.compile(rf"^XDUT {PINS} foyrms\s*$", re.MULTILINE | re.IGNORECASE)
 STIMULUS = re.compile(r"^IIN 0 IINX .*$", re.MULTILINE)
 TRANSIENT = re.compile(r"^tran .*$", re.MULTILINE)
 LEVEL = re.compile(r"^\.param irms=\S+$", re.MULTILINE)
+MODE = re.compile(r"^\.param crest=\S+$", re.MULTILINE)
+RECORD = re.compile(r"^wrdata loop_sine\.txt .*$", re.MULTILINE)
 OUTPUT = "loop_sine.txt"
 
 SWEEP_UA = (2, 3, 4, 6, 10, 20, 40)
@@ -19,20 +23,35 @@ FREQUENCY = 10e3
 EDGE = 100e-9
 SETTLE_PERIODS = 10
 
+# model_check: 10 kHz at every corner, and 1 kHz at typical, where the divisor ripples most
+CHECK_UA = (4, 20, 40)
+SLOW_UA = 20
+SLOW_FREQUENCY = 1e3
+SLOW_STOP = 8e-3
+SLOW_PERIODS = 5
+
 
 def substitute(pattern, replacement, text, what):
-    text, count = pattern.subn(lambda _: replacement, text)
+    """Replace the one match of pattern by a string, or by what a function makes of the match."""
+    text, count = pattern.subn(replacement if callable(replacement) else lambda _: replacement, text)
     if count != 1:
         raise extract.SimulationError(f"loop deck: {what} found {count} times, expected once")
     return text
 
 
-def loop_deck(header, netlist, irms, model=None, stimulus=None, stop=None, step=None, start=0):
-    """The loop_sine deck at one level, on transistors or, given a .model card file, on the model."""
+def loop_deck(header, netlist, irms, model=None, stimulus=None, stop=None, step=None, start=0, crest=False):
+    """The loop_sine deck at one level, on transistors or, given a .model card file, on the model.
+
+    In crest mode the deck also records CREST as a fraction of VDD, a third column.
+    """
     text = extract.block_deck(LOOP_DECK, header, netlist)
     text = substitute(LEVEL, f".param irms={irms:.6g}", text, "the level")
+    if crest:
+        text = substitute(MODE, ".param crest=1", text, "the mode")
+        text = substitute(RECORD, lambda match: f"let crest_pin = v(CREST) / v(VDD)\n{match[0]} crest_pin",
+                          text, "the record")
     if model is not None:
-        text = substitute(TRANSISTORS, "NDUT VDD 0 IIN I0 EN IRMS foyrms_fit", text, "the macro")
+        text = substitute(TRANSISTORS, f"NDUT {PINS} foyrms_fit", text, "the macro")
         text = text.replace(f".include {netlist}\n", f".include {model}\n", 1)
     if stimulus is not None:
         text = substitute(STIMULUS, f"IIN 0 IINX {stimulus}", text, "the stimulus")
@@ -63,16 +82,59 @@ def pulse_train(rms, crest, frequency=FREQUENCY, edge=EDGE):
     return f"pulse(0 {peak:.6g} 0 {edge:.6g} {edge:.6g} {width - edge:.6g} {period:.6g})"
 
 
+def compare(folder, header, netlist, model, name, irms, frequency=FREQUENCY, stop=None, periods=SETTLE_PERIODS):
+    """Transistor and model loops on the same testbench: (input RMS, transistor output, model output)."""
+    stimulus = None if frequency == FREQUENCY else f"sin(0 {{irms*sqrt(2)}} {frequency:.6g} 0 0 0)"
+    outputs = []
+    for label, card in (("transistors", None), ("model", model)):
+        text = loop_deck(header, netlist, irms, model=card, stimulus=stimulus, stop=stop)
+        _, output, reference = loop_error(run_loop(folder, f"loop_{label}_{name}", text), 1 / frequency, periods)
+        outputs.append(output)
+    return reference, *outputs
+
+
+def difference_pct(model_out, transistor_out):
+    return (model_out - transistor_out) / transistor_out * 100
+
+
 def fit(folder, header, netlist):
     model = extract.extract(folder, header, netlist)
-    transistors = run_loop(folder, "loop_transistors", loop_deck(header, netlist, 20e-6))
-    behavioural = run_loop(folder, "loop_model", loop_deck(header, netlist, 20e-6, model=model))
-    _, transistor_out, reference = loop_error(transistors)
-    _, model_out, _ = loop_error(behavioural)
+    reference, transistor_out, model_out = compare(folder, header, netlist, model, "20u", 20e-6)
     print(f"irms_in_ua = {reference * 1e6:.5g}")
     print(f"irms_transistors_ua = {transistor_out * 1e6:.5g}")
     print(f"irms_model_ua = {model_out * 1e6:.5g}")
-    print(f"error_pct = {abs(model_out - transistor_out) / transistor_out * 100:.4g}")
+    print(f"error_pct = {abs(difference_pct(model_out, transistor_out)):.4g}")
+
+
+def corner():
+    try:
+        return os.environ["SIGNOFF_CORNER"]
+    except KeyError:
+        raise extract.SimulationError("SIGNOFF_CORNER is not set") from None
+
+
+def check_points(corner_name):
+    """(name, level, frequency, stop, periods) of every model_check point at a corner."""
+    points = [(f"{level}u", level * 1e-6, FREQUENCY, None, SETTLE_PERIODS) for level in CHECK_UA]
+    if corner_name == "typical":
+        points.append((f"{SLOW_UA}u_{SLOW_FREQUENCY / 1e3:g}khz", SLOW_UA * 1e-6, SLOW_FREQUENCY, SLOW_STOP,
+                       SLOW_PERIODS))
+    return points
+
+
+def check(folder, header, netlist):
+    points = check_points(corner())
+    model = extract.extract(folder, header, netlist)
+    differences = []
+    for name, level, frequency, stop, periods in points:
+        reference, transistor_out, model_out = compare(folder, header, netlist, model, name, level, frequency,
+                                                       stop, periods)
+        differences.append(difference_pct(model_out, transistor_out))
+        print(f"irms_in_ua_{name} = {reference * 1e6:.5g}")
+        print(f"irms_transistors_ua_{name} = {transistor_out * 1e6:.5g}")
+        print(f"irms_model_ua_{name} = {model_out * 1e6:.5g}")
+        print(f"difference_pct_{name} = {differences[-1]:.4g}")
+    print(f"error_pct = {measure.worst_magnitude(differences):.4g}")
 
 
 def sweep(folder, header, netlist):
@@ -90,16 +152,19 @@ def sweep(folder, header, netlist):
 def crest(folder, header, netlist):
     model = extract.extract(folder, header, netlist)
     source = pulse_train(CREST_RMS, CREST_FACTOR)
-    path = run_loop(folder, "model_crest", loop_deck(header, netlist, CREST_RMS, model=model,
-                                                     stimulus=source, stop=6e-3, step=20e-9))
-    error, average, reference = loop_error(path)
+    path = run_loop(folder, "model_crest", loop_deck(header, netlist, CREST_RMS, model=model, stimulus=source,
+                                                     stop=6e-3, step=20e-9, crest=True))
+    time, (stimulus, output, pin) = measure.read_columns(path, 3)
+    error, average, reference = post.settled_rms_error(time, stimulus, output, SETTLE_PERIODS, post.PERIOD)
+    start = time[-1] - SETTLE_PERIODS * post.PERIOD
+    print(f"crest_pin = {measure.window_mean(time, pin, start, time[-1]):.3g}")
     print(f"irms_in_ua = {reference * 1e6:.5g}")
     print(f"irms_out_ua = {average * 1e6:.5g}")
     print(f"error_signed_pct = {error:.4g}")
     print(f"error_pct = {abs(error):.4g}")
 
 
-BENCHES = {"fit": fit, "sweep": sweep, "crest": crest}
+BENCHES = {"fit": fit, "sweep": sweep, "crest": crest, "check": check}
 
 
 def main(argv):

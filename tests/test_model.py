@@ -1,4 +1,4 @@
-"""Model bench decks and stimuli."""
+"""Model bench decks and stimuli, and the figures of the model commands on waveforms of known answer."""
 
 import math
 import re
@@ -11,6 +11,7 @@ from foyrms import extract, model
 
 HEADER = Path("/run/header.spice")
 NETLIST = Path("/run/cells.spice")
+CARD = Path("/run/fit.model")
 
 
 def pulse_samples(source, period, points=200001):
@@ -22,6 +23,14 @@ def pulse_samples(source, period, points=200001):
     return wave
 
 
+def figures(text):
+    values = {}
+    for line in text.splitlines():
+        name, value = line.split(" = ")
+        values[name] = float(value)
+    return values
+
+
 @pytest.mark.parametrize("crest", [2.0, 3.0])
 def test_pulse_train_has_its_crest_factor_and_rms(crest):
     wave = pulse_samples(model.pulse_train(10e-6, crest), 1 / model.FREQUENCY)
@@ -30,10 +39,12 @@ def test_pulse_train_has_its_crest_factor_and_rms(crest):
     assert wave.max() / rms == pytest.approx(crest, rel=0.01)
 
 
+# decks
+
 def test_model_deck_swaps_the_macro_for_the_model():
-    text = model.loop_deck(HEADER, NETLIST, 4e-6, model=Path("/run/fit.model"), stop=6e-3)
+    text = model.loop_deck(HEADER, NETLIST, 4e-6, model=CARD, stop=6e-3)
     assert "XDUT" not in text
-    assert "NDUT VDD 0 IIN I0 EN IRMS foyrms_fit" in text
+    assert "NDUT VDD 0 IIN I0 EN CREST CAVG IRMS foyrms_fit" in text
     assert ".include /run/fit.model" in text
     assert ".include /run/cells.spice" not in text
     assert ".param irms=4e-06" in text
@@ -41,14 +52,23 @@ def test_model_deck_swaps_the_macro_for_the_model():
 
 
 def test_model_deck_can_skip_the_settling():
-    text = model.loop_deck(HEADER, NETLIST, 20e-6, model=Path("/run/fit.model"), stop=6e-3, start=4.9e-3)
+    text = model.loop_deck(HEADER, NETLIST, 20e-6, model=CARD, stop=6e-3, start=4.9e-3)
     assert "tran 5e-07 0.006 0.0049 5e-07" in text
 
 
-def test_transistor_deck_keeps_the_macro():
+def test_transistor_deck_keeps_the_macro_in_the_default_mode():
     text = model.loop_deck(HEADER, NETLIST, 20e-6)
-    assert "XDUT VDD 0 IIN I0 EN IRMS foyrms" in text
+    assert "XDUT VDD 0 IIN I0 EN CREST CAVG IRMS foyrms" in text
     assert ".include /run/cells.spice" in text
+    assert ".param crest=0" in text
+    assert "crest_pin" not in text
+
+
+def test_crest_deck_raises_the_pin_and_records_it():
+    text = model.loop_deck(HEADER, NETLIST, 10e-6, model=CARD, crest=True)
+    assert ".param crest=1" in text
+    assert ".param crest=0" not in text
+    assert "let crest_pin = v(CREST) / v(VDD)\nwrdata loop_sine.txt i(VIINS) iout crest_pin" in text
 
 
 def test_a_deck_without_the_macro_is_refused(tmp_path, monkeypatch):
@@ -56,4 +76,114 @@ def test_a_deck_without_the_macro_is_refused(tmp_path, monkeypatch):
     deck.write_text("title\n.param irms=20u\nIIN 0 IINX sin(0 1u 10k)\n.control\ntran 1u 1m\n.endc\n")
     monkeypatch.setattr(model, "LOOP_DECK", deck)
     with pytest.raises(extract.SimulationError, match="the macro found 0 times"):
-        model.loop_deck(HEADER, NETLIST, 20e-6, model=Path("/run/fit.model"))
+        model.loop_deck(HEADER, NETLIST, 20e-6, model=CARD)
+
+
+def test_a_deck_without_the_mode_is_refused_in_crest_mode(tmp_path, monkeypatch):
+    deck = tmp_path / "loop.sp"
+    deck.write_text("title\n.param irms=20u\nXDUT VDD 0 IIN I0 EN CREST CAVG IRMS foyrms\n"
+                    ".control\nwrdata loop_sine.txt i(VIINS) iout\n.endc\n")
+    monkeypatch.setattr(model, "LOOP_DECK", deck)
+    with pytest.raises(extract.SimulationError, match="the mode found 0 times"):
+        model.loop_deck(HEADER, NETLIST, 20e-6, model=CARD, crest=True)
+
+
+# model_check
+
+def test_check_adds_the_slow_sine_at_typical_only():
+    typical = model.check_points("typical")
+    assert [point[0] for point in typical] == ["4u", "20u", "40u", "20u_1khz"]
+    name, level, frequency, stop, periods = typical[-1]
+    assert (level, frequency, periods) == (pytest.approx(20e-6), 1e3, 5)
+    assert stop - periods / frequency >= 3e-3
+    assert [point[0] for point in model.check_points("slow_cold")] == ["4u", "20u", "40u"]
+
+
+def test_check_needs_the_corner(tmp_path, monkeypatch, capsys):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.setenv(name, str(tmp_path))
+    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
+    assert model.main(["model", "check"]) == 1
+    assert "SIGNOFF_CORNER is not set" in capsys.readouterr().err
+
+
+def write_loop(path, frequency, output, extra=None, stop=None):
+    """A loop record: a sine of 20 uA rms and an output rippling at twice its frequency."""
+    period = 1 / frequency
+    stop = stop or 40 * period
+    time = np.linspace(0.0, stop, int(round(stop / period)) * 200 + 1)
+    stimulus = 20e-6 * math.sqrt(2) * np.sin(2 * math.pi * frequency * time)
+    columns = [stimulus, output + 0.3 * output * np.cos(4 * math.pi * frequency * time)]
+    if extra is not None:
+        columns.append(np.full(time.size, extra))
+    data = []
+    for column in columns:
+        data += [time, column]
+    np.savetxt(path, np.column_stack(data), fmt="%.12e")
+
+
+def test_compare_runs_both_loops_on_the_slow_sine(tmp_path, monkeypatch):
+    decks = {}
+
+    def run_loop(folder, name, text):
+        decks[name] = text
+        path = folder / f"{name}.txt"
+        write_loop(path, 1e3, 19.0e-6 if "NDUT" in text else 19.2e-6, stop=8e-3)
+        return path
+
+    monkeypatch.setattr(model, "run_loop", run_loop)
+    reference, transistors, behavioural = model.compare(tmp_path, HEADER, NETLIST, CARD, "20u_1khz", 20e-6, 1e3,
+                                                        8e-3, 5)
+    assert sorted(decks) == ["loop_model_20u_1khz", "loop_transistors_20u_1khz"]
+    for text in decks.values():
+        assert "IIN 0 IINX sin(0 {irms*sqrt(2)} 1000 0 0 0)" in text
+        assert "tran 5e-07 0.008 0 5e-07" in text
+    assert reference == pytest.approx(20e-6, rel=1e-3)
+    assert transistors == pytest.approx(19.2e-6, rel=1e-4)
+    assert behavioural == pytest.approx(19.0e-6, rel=1e-4)
+
+
+def test_difference_is_signed_against_the_transistors():
+    assert model.difference_pct(20.2e-6, 20e-6) == pytest.approx(1.0)
+    assert model.difference_pct(19.8e-6, 20e-6) == pytest.approx(-1.0)
+
+
+@pytest.mark.parametrize("outputs, worst", [((4.06, 19.9, 40.0, 20.0), 1.5), ((4.02, 19.7, 40.0, 20.0), 1.5)])
+def test_check_reports_the_worst_difference(tmp_path, monkeypatch, capsys, outputs, worst):
+    monkeypatch.setenv("SIGNOFF_CORNER", "typical")
+    monkeypatch.setattr(extract, "extract", lambda folder, header, netlist: CARD)
+    names = ("4u", "20u", "40u", "20u_1khz")
+    behavioural = {name: value * 1e-6 for name, value in zip(names, outputs)}
+
+    def compare(folder, header, netlist, card, name, irms, frequency, stop, periods):
+        return irms, irms, behavioural[name]
+
+    monkeypatch.setattr(model, "compare", compare)
+    model.check(tmp_path, HEADER, NETLIST)
+    values = figures(capsys.readouterr().out)
+    differences = [values[f"difference_pct_{name}"] for name in names]
+    assert differences == pytest.approx([100 * (value / level - 1) for value, level in zip(outputs, (4, 20, 40, 20))],
+                                        abs=1e-3)
+    assert values["irms_model_ua_4u"] == pytest.approx(outputs[0])
+    assert values["error_pct"] == pytest.approx(worst, abs=1e-3)
+
+
+# model_crest
+
+def test_crest_reports_the_pin_and_the_error(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(extract, "extract", lambda folder, header, netlist: CARD)
+    decks = []
+
+    def run_loop(folder, name, text):
+        decks.append(text)
+        path = folder / f"{name}.txt"
+        write_loop(path, model.FREQUENCY, 22e-6, extra=1.0, stop=6e-3)
+        return path
+
+    monkeypatch.setattr(model, "run_loop", run_loop)
+    model.crest(tmp_path, HEADER, NETLIST)
+    values = figures(capsys.readouterr().out)
+    assert ".param crest=1" in decks[0]
+    assert values["crest_pin"] == pytest.approx(1.0)
+    assert values["error_signed_pct"] == pytest.approx(10.0, abs=0.05)
+    assert values["error_pct"] == pytest.approx(10.0, abs=0.05)
