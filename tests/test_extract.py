@@ -8,6 +8,7 @@ import numpy as np
 import pytest
 
 from foyrms import extract, measure, post
+from records import write_wrdata
 
 CASES = Path(__file__).parent / "cases"
 IC = 0.25e-6
@@ -17,13 +18,6 @@ LAW = {"ispec": 33e-9, "vmir": 0.58, "sgate": 0.098}
 def ramps(divisor, points=801):
     up = np.linspace(0.0, 8 * divisor, points)
     return np.concatenate([up, -up])
-
-
-def write_wrdata(path, time, *vectors):
-    columns = []
-    for vector in vectors:
-        columns += [time, vector]
-    np.savetxt(path, np.column_stack(columns), fmt="%.12e")
 
 
 def gate_voltage(current, law=LAW):

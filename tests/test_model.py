@@ -8,6 +8,7 @@ import numpy as np
 import pytest
 
 from foyrms import extract, model
+from records import figures
 
 HEADER = Path("/run/header.spice")
 NETLIST = Path("/run/cells.spice")
@@ -21,14 +22,6 @@ def pulse_samples(source, period, points=200001):
     time = np.linspace(0.0, period, points, endpoint=False)
     wave = np.interp(time, [0, rise, rise + width, rise + width + fall, period], [0, high, high, 0, 0])
     return wave
-
-
-def figures(text):
-    values = {}
-    for line in text.splitlines():
-        name, value = line.split(" = ")
-        values[name] = float(value)
-    return values
 
 
 @pytest.mark.parametrize("crest", [2.0, 3.0])

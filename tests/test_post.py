@@ -6,21 +6,7 @@ import numpy as np
 import pytest
 
 from foyrms import measure, post
-
-
-def write_wrdata(path, time, *vectors):
-    columns = []
-    for vector in vectors:
-        columns += [time, vector]
-    np.savetxt(path, np.column_stack(columns), fmt="%.9e")
-
-
-def figures(text):
-    values = {}
-    for line in text.splitlines():
-        name, value = line.split(" = ")
-        values[name] = float(value)
-    return values
+from records import figures, write_wrdata
 
 
 @pytest.mark.parametrize("gain", [0.96, 1.03])
