@@ -3,9 +3,9 @@ Design review
 
 The plan of FoyRMS went through a review before any block was built, and a second review of the plan
 added two cases later. This table holds our own record of each case: what fails without the fix, how
-much it matters, what we built, and which bench, row or run covers it. Figures are from the schematic
-at typical unless a corner is named, and come from
-``signoff sim signoff/foyrms.toml BENCH --corner CORNER`` or the whole ``signoff run``.
+much it matters, what we built, and which bench, row or run covers it. The figures of every table
+are today's, from ``signoff sim signoff/foyrms.toml BENCH`` at the locked corners with the core
+extracted, unless a row names another run or says which earlier state of the design it describes.
 
 First review
 ------------
@@ -25,7 +25,7 @@ First review
      - Breaks startup_zero.
      - The output mirror sinks f on IDIV and 2f on IDIV2 from one floor diode (Xdiv_floor,
        Xdiv2_floor). IRMS carries no floor.
-     - startup_zero at every corner (96 nA at typical, 148 nA at fast_hot). The planted fault
+     - startup_zero at every corner (52.0 nA at typical, 119.1 nA at fast_hot). The planted fault
        drop_double_floor, which removes the 2f units, fails startup_zero.
    * - R2
      - The core sizing contradicted itself, and the quadratic gain in moderate inversion is well
@@ -35,24 +35,25 @@ First review
        measured first (see the design failures). The Isq copy is 1:11, M3 is cascoded, and the
        core runs at Id + Ic with 2Ic more on IDIV2 (Ic = 0.25 uA). The plan's fixed ICOMP into F
        was built first and then removed.
-     - sqdiv_dc at 2, 10 and 20 uA at every corner. dc_transfer is missed (5.1% of full scale at
-       typical, 7.9% at fast_hot) and listed. loop_sine at 4 uA reads -0.46%, -2.20% and +1.79%
-       at typical, slow_cold and fast_hot.
+     - sqdiv_dc at 2, 10 and 20 uA at every corner. dc_transfer stands out of reach untrimmed at
+       2.95%, 2.91% and 5.76% of full scale at typical, slow_cold and fast_hot (the DC transfer
+       attempt records). loop_sine at 4 uA reads -1.01%, -2.45% and +1.03%.
    * - R3
      - The current directions did not close, and the sink at F had no room at slow_cold.
      - Breaks headroom and accuracy at 40 uA.
      - The filter's current invertor is PMOS, referenced to VDD. An NMOS unit group sinks IRMS,
        IDIV2 and IDIV, and IDIV turns round in one PMOS (XPT) that feeds the V2 stack.
      - The headroom bench prints the margin of the sink at F beside the locked figure, at
-       slow_cold and 40 uA rms. It reads 74 mV there, with F no lower than 0.79 V. The headroom
-       row is missed (-79 mV on the Isq diode cascode) and listed.
+       slow_cold and 40 uA rms: 137.7 mV on XQO (not a cascode), with F no lower than 0.78 V. The
+       headroom row is met at 160.6 mV.
    * - R4
      - The invertor's offset was not budgeted.
      - Thin margin on rms_mismatch and startup_zero.
      - The invertor pair and its copy are three series segments of 15u/10u each (450 um2 a device),
        and the subtract mirror is 2 x 90u/10u.
-     - rms_mismatch, 30 samples at typical, 2.04% sigma, missed and listed. The invertor offset is
-       not printed on its own yet.
+     - rms_mismatch, 30 samples at typical: 0.83% sigma, met. The filter's share was 0.28% in the
+       split by device group (design failures, "Mismatch split by device group"). The invertor
+       offset is not printed on its own.
    * - R5
      - Cutting I0 in series let the bench's source drive the pin far above VDD in power-down.
      - Breaks the wake and start-up benches.
@@ -62,15 +63,17 @@ First review
    * - R6
      - The mismatch budget summed to 1.35% against 1.5%, too close for a 30-sample estimate.
      - Thin margin on rms_mismatch.
-     - The turnaround is 200u/4u (800 um2). The four constant-sum devices are 15u/10u (150 um2),
-       short of the 400 um2 the review asks for, because the same rule sets their overdrive.
-     - rms_mismatch is missed at 2.04% sigma over 30 seeds and listed. The 300-sample run outside
-       CI gave 1.83% over the 298 seeds that finished (see the design failures).
+     - The turnaround is 500u/10u (5000 um2). Each constant-sum device is two 30u/10u segments in
+       series (600 um2), and the copies that set the spread (summing mirror, remainder diode,
+       output mirror) were enlarged after the first landing.
+     - rms_mismatch: 0.83% sigma over 30 seeds. The 300-sample record of the previous landing gave
+       0.94% over the 299 seeds that finished (design failures, "Mismatch split by device
+       group"); it was not rerun on this landing.
    * - R7
      - The summing PMOS diode sat too low for M2 to stay saturated at slow_cold.
      - Likely breaks accuracy at 40 uA, slow_cold.
-     - The summing diode is 320u/2u, cascoded, for an overdrive near 0.15 V at the 60 uA peak.
-     - The headroom bench prints M2's margin beside the locked figure, 111 mV at slow_cold and
+     - The summing diode is 960u/3u, cascoded, for an overdrive near 0.15 V at the 60 uA peak.
+     - The headroom bench prints M2's margin beside the locked figure, 161.7 mV at slow_cold and
        40 uA rms.
 
 Second review
@@ -93,13 +96,13 @@ Second review
        so the correction vanishes at Iin = 0 and scales with the quotient, and M3's cascode
        removes half the core's own output at zero input.
      - sqdiv_dc at 2, 10 and 20 uA, each against its own Id/2. The worst error fell from 23.6% to
-       7.9% of full scale, but the row is still missed and listed.
+       7.9% of full scale with this change, and to 5.76% since. The row stands out of reach.
    * - 2
      - A sensed current that keeps flowing in power-down turns M1 and M3 on.
      - Breaks powerdown_current.
      - The case held for the plan. An NMOS clamp from IIN to VSS (XSIN) is on while EN is low.
      - powerdown runs with Iin at 0, +20 and -20 uA and prints the largest supply current
-       (20.7 nA at fast_hot, where the row is judged) and the IIN voltage (at most 19.8 mV).
+       (39.3 nA at fast_hot, where the row is judged) and the IIN voltage (at most 19.8 mV).
 
 Review of the first landing
 ---------------------------
@@ -126,9 +129,9 @@ now, with the squarer/divider core extracted unless a row says schematic.
        most of the zero-input output was built in a scratch copy and not kept, because it breaks the
        headroom row (see the design failures and the review of the replica plan below).
      - sqdiv_dc prints the zero-input output of each divisor at every corner. At a 2 uA divisor,
-       typical, it falls from 32, 49 and 57 nA to 15, 25 and 31 nA at 2.7, 3.3 and 3.6 V (schematic,
-       recorded with the forced-drain shares in the design failures). dc_transfer is still missed,
-       5.75% of full scale at fast_hot, and listed.
+       typical, it fell from 32, 49 and 57 nA to 15, 25 and 31 nA at 2.7, 3.3 and 3.6 V with this
+       change (schematic, the first DC transfer attempt record). dc_transfer stands out of reach at
+       5.76% of full scale at fast_hot, for the cause in the third record.
    * - V2
      - At slow_cold the remainder ran dry at every zero crossing of a 40 uA rms input and IDIV2
        collapsed.
@@ -170,7 +173,8 @@ now, with the squarer/divider core extracted unless a row says schematic.
    * - V7
      - The startup bench listed irms_na under as_printed with a reason that no longer held.
      - A listed exception that is not true.
-     - The exception is gone.
+     - The previous landing said the exception was gone while it still stood (Y2). It is gone from
+       this landing on.
      - startup_zero.
    * - V8
      - sqdiv_dc held F at 1.2 V with a source.
@@ -257,3 +261,127 @@ It was not kept.
      - Moot with the plan dropped. The planted fault's patch was regenerated for the segmented
        mirror.
      - The drop_double_floor fault in the sign-off.
+
+Review of the second and third landings
+---------------------------------------
+
+A fresh clone was run as a new user would run it, and the DC transfer row was taken apart by
+simulation in a scratch copy. Figures are from the design of this landing, core extracted, unless
+a row says schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 10 30 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix in the design
+     - Covered by
+   * - Y1
+     - On a fresh clone the README's first command stopped, because the extraction, the model and
+       gdstk in the system Python were missing.
+     - A new user cannot run the IP.
+     - ``make loop`` builds its own Python environment, the layout, the extraction and the model,
+       then runs the loop at typical and 20 uA rms. ``make test`` runs pytest in the same
+       environment, and .ci/run calls it.
+     - Both commands on a fresh clone with an empty HOME, timed in the README.
+   * - Y2
+     - startup listed irms_na under as_printed for a reason that no longer held, and the V7 row
+       said the exception was gone while it still stood.
+     - A false record, on the row that catches a planted fault.
+     - The exception is gone (the V7 row above was true only from this landing on). The figure
+       keeps its sign, and the post gives no figure when the means of the last two 0.5 ms windows
+       differ by more than 2%.
+     - startup_zero at every corner (52.0, 33.7 and 119.1 nA at typical, slow_cold and fast_hot). The pytest cases of an unsettled record and of a
+       negative output.
+   * - Y3
+     - sqdiv_dc fed IDIV and IDIV2 from ideal sources at exactly 2:1.
+     - Optimistic dc_transfer and model.
+     - A bench current into IF sets the divisor through the output mirror, and the quotient is
+       judged against the divisor that the mirror delivers. F is held where the loop puts it, so
+       a clipped quotient can no longer pull it down.
+     - sqdiv_dc in both configurations. On the extracted core 2.93%, 2.91% and 5.75% of full scale
+       before, 2.95%, 2.91% and 5.76% after (typical, slow_cold, fast_hot). On the schematic 2.89%,
+       2.91% and 5.70% before, 2.91%, 2.90% and 5.71% after.
+   * - Y4
+     - Each of the filter's four cap_cmim devices was 24,180 um2, beyond MIM.g's 5625 um2.
+     - Blocks the filter's layout.
+     - Eighteen devices of 73.3 um square (5373 um2 each, 145.1 pF in all).
+     - lpf at every corner, 1689, 1162 and 2544 Hz (schematic), and lpf_capacitance at 145.1 pF.
+       The filter's own configuration comes with its layout.
+   * - Y5
+     - M2 and S2 see different NWell walls in the drawn quad, and the 2:1 of IDIV2 to IDIV and the
+       turnaround XPT:XPG were never drawn, though the README said the core held every ratio that
+       sets the remainder.
+     - Matching that the drawn view does not protect, and a false claim.
+     - The claim is corrected in the README. The equal walls and the drawing of the mirror and the
+       V2 generator come with the next layout work and stand in the pending list.
+     - The blocks' own configurations, once drawn.
+   * - Y6
+     - The model's power-down leakage and input resistance were typed in, and the model was
+       compared with the transistors at one point only.
+     - A budget built on the model can be wrong.
+     - The model fits its power-down leakage and input shunt from the powerdown bench, its input
+       pin voltage and resistance from sqdiv_dc, the resistance and capacitance behind CAVG from
+       model_mirror and lpf, and the mirror's gate line from model_gate. The model_check bench
+       compares it with the transistors at 4, 20 and 40 uA rms at every corner and at 1 kHz at
+       typical, and the datasheet names the limits that rest on the model.
+     - model_check at every corner: 0.47%, 0.48% and 0.74% at worst at typical, slow_cold and
+       fast_hot, and 0.05% at 1 kHz. model_agreement at 0.28%.
+   * - Y7
+     - The recorded cause of the DC transfer row was wrong.
+     - A false record.
+     - Three attempt records, the third with the corrected analysis: most of the 5.76% is the
+       zero-input output from XPG's and M2's drains and the Ic stacks, and what binds is the quad's
+       gain over the square law, which moves with temperature.
+     - ``make forced-drains`` (schematic): with both drains forced the zero-input output at
+       fast_hot and 2 uA falls from 51.8 to 14.3 nA, and the worst error is still 1.81%, 3.24% and
+       4.56% at typical, slow_cold and fast_hot.
+
+Review of the plan beyond the specification
+-------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 10 30 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix in the design
+     - Covered by
+   * - Z1
+     - A PMOS crest unit with its gate switched to VSS sources 11 to 15 uA into F in the default
+       mode.
+     - Breaks every RMS row.
+     - XKF2 and XKA2 have their gate line PBC switched between PBIAS and VDD (XCPB, XCPBU); the
+       NMOS lines QGC and IFC go between their line and VSS.
+     - loop_sine in the default mode with the crest devices in place (-1.01%, +0.78% and -0.19% at 4, 20 and 40 uA rms at typical, and -2.45% to +1.03% over
+       every corner), and startup_zero.
+   * - Z2
+     - The zero-input output grows with the divisor's share of the output, so crest mode roughly
+       doubles it.
+     - The low end of the crest mode reads high.
+     - Stated with the mode's range.
+     - crest_startup: 83.5, 45.9 and 225.2 nA at typical, slow_cold and fast_hot, beyond 200 nA at
+       fast_hot.
+   * - Z3
+     - The 1:11 copy corrects the square-law excess up to about 2.8 divisors, and a crest-factor-4
+       pulse would read 4 to 6% low.
+     - The mode cannot hold 5% at crest factor 4.
+     - The mode claims peaks up to three divisors. A sine in crest mode peaks at 1.4 divisors,
+       where the excess is larger, and read 0.4 to 9% high, so a twelfth diode unit (XQX) with its
+       keep-alive unit (XKA2) scales the crest-mode output by sqrt(11/12).
+     - crest_sine at 4, 10 and 20 uA rms (-3.61% to +3.82% over the three corners), and crest_pulse of both polarities.
+   * - Z4
+     - Beyond about three divisors M3 enters triode at fast_hot.
+     - Positive pulses read 10 to 20% low at fast_hot.
+     - Peaks up to three divisors.
+     - crest_pulse and crest_pulse_cavg at fast_hot, both polarities (+7.66% and +15.27% with CAVG open, -3.80% and -0.64% with 1 nF on CAVG).
+   * - Z5
+     - At slow_cold, a crest-factor-4 peak leaves M3C and M2 84 mV.
+     - Headroom at the mode's peak.
+     - Peaks up to three divisors.
+     - crest_headroom at slow_cold, 20 uA rms in pulses of either sign peaking at 60 uA:
+       150.3 mV on M3C, with M2 at 179.8 mV.

@@ -30,9 +30,12 @@ COLOURS = {"typical": "tab:green", "slow_cold": "tab:blue", "fast_hot": "tab:red
 DIVISOR_UA = 10
 LEVELS_UA = (2, 2.5, 3, 4, 5, 6, 8, 10, 15, 20, 30, 40)
 TRANSISTOR_LEVELS_UA = (4, 20, 40)
+CREST_LEVELS_UA = (4, 10, 20)
 CHECK_HZ = 1e3
 FREQUENCIES = sorted({float(f"{frequency:.3g}") for frequency in np.geomspace(20, 100e3, 20)} | {CHECK_HZ})
 SWEEP_RMS = 20e-6
+CAVG_FARADS = 10e-9
+CAVG_FREQUENCIES = sorted({float(f"{frequency:.3g}") for frequency in np.geomspace(8, 2e3, 12)} | {50.0})
 LIMIT_PCT = 5
 STRETCH_PCT = 10
 ENABLE = 200e-6
@@ -51,15 +54,16 @@ RUNS = []
 class Run:
     """One signoff sim command in the background, in its own folder under build/datasheet."""
 
-    def __init__(self, config, bench, corners, cores, *options):
+    def __init__(self, config, bench, corners, cores, *options, label=None):
         self.bench = bench
         # Each run gets its own --out folder, so that a sign-off run started by hand meanwhile cannot collide.
-        self.out = OUT / "runs" / f"{config}.{bench}"
+        label = label or f"{config}.{bench}"
+        self.out = OUT / "runs" / label
         self.folder = self.out / "spec" / bench
         self.cores = cores
         self.command = ["signoff", "sim", f"signoff/{config}.toml", bench, "--corner", ",".join(corners),
                         "-j", str(cores), "--out", str(self.out.relative_to(ROOT)), *options]
-        self.log = OUT / f"{config}.{bench}.log"
+        self.log = OUT / f"{label}.log"
         self.started = time.time()
         with self.log.open("w") as handle:
             self.process = subprocess.Popen(self.command, cwd=ROOT, stdout=handle, stderr=subprocess.STDOUT,
@@ -86,6 +90,14 @@ class Run:
 
 def loop_folder(run, corner, level_ua):
     return run.folder / f"{corner}_irms_{level_ua}u"
+
+
+def crest_folder(run, corner, level_ua):
+    """signoff names the folder after the crest parameter as it was written, 1 or 1.0."""
+    found = sorted(run.folder.glob(f"{corner}_crest_*_irms_{level_ua}u"))
+    if len(found) != 1:
+        raise Failure(f"{run.folder.relative_to(ROOT)}: {len(found)} crest-mode folders for {corner} at {level_ua} uA")
+    return found[0]
 
 
 def logged(path, name):
@@ -115,18 +127,25 @@ def model_level(corner, level_ua):
     return model.loop_error(model.run_loop(folder, "loop", text))[0]
 
 
-def model_frequency(frequency):
+def model_frequency(frequency, cavg=0.0):
     card, header = OUT / "typical/foyrms_fit.model", OUT / "typical/header.spice"
-    folder = OUT / "typical" / f"frequency_{frequency:g}hz"
+    folder = OUT / "typical" / (f"frequency_{frequency:g}hz" + (f"_cavg_{cavg * 1e9:g}n" if cavg else ""))
     folder.mkdir(parents=True, exist_ok=True)
     period = 1 / frequency
-    stop = max(6e-3, 40 * period)
-    step = min(period / 200, 0.5e-6)
     stimulus = f"sin(0 {{irms*sqrt(2)}} {frequency:.6g} 0 0 0)"
+    if cavg:
+        # 10 nF settles in some 100 ms, and its filter is smooth enough for 400 steps a period
+        stop = 0.15 + 20 * period
+        step = period / 400
+    else:
+        stop = max(6e-3, 40 * period)
+        step = min(period / 200, 0.5e-6)
 
     # Write only the last 11 periods: the whole 20 Hz run is some 4 million points.
     text = model.loop_deck(header, card, SWEEP_RMS, model=card, stimulus=stimulus, stop=stop, step=step,
                            start=stop - 11 * period)
+    if cavg:
+        text = text.replace("\n.control", f"\nCEXT CAVG 0 {cavg:.6g}\n.control", 1)
     return model.loop_error(model.run_loop(folder, "loop", text), period=period)[0]
 
 
@@ -197,13 +216,15 @@ def log_axis(axes, ticks):
     axes.minorticks_off()
 
 
-def plot_rms_level(model_errors, transistor_errors):
+def plot_rms_level(model_errors, transistor_errors, crest_errors):
     figure, axes = plt.subplots(figsize=(6, 4))
     for corner in CORNERS:
         axes.plot(LEVELS_UA, model_errors[corner], color=COLOURS[corner], label=corner)
         axes.plot(TRANSISTOR_LEVELS_UA, transistor_errors[corner], "o", color=COLOURS[corner])
+        axes.plot(CREST_LEVELS_UA, crest_errors[corner], "s", color=COLOURS[corner], fillstyle="none")
     axes.plot([], [], "k-", label="model")
     axes.plot([], [], "ko", label="transistors")
+    axes.plot([], [], "ks", fillstyle="none", label="crest mode")
     band(axes, LIMIT_PCT, f"±{LIMIT_PCT} % limit")
     band(axes, STRETCH_PCT, f"±{STRETCH_PCT} % stretch", "--")
     log_axis(axes, [2, 3, 4, 6, 10, 20, 40])
@@ -214,13 +235,18 @@ def plot_rms_level(model_errors, transistor_errors):
     save(figure, "plot_rms_level.png")
 
 
-def plot_rms_frequency(errors, transistors):
+def plot_rms_frequency(errors, transistors, cavg_errors, cavg_transistors):
     figure, axes = plt.subplots(figsize=(6, 4))
     axes.plot(FREQUENCIES, errors, "o-", color=COLOURS["typical"], markersize=4, label="model, typical, 20 uA rms")
+    axes.plot(CAVG_FREQUENCIES, cavg_errors, "o--", color="tab:purple", markersize=4,
+              label=f"model, typical, {CAVG_FARADS * 1e9:g} nF on CAVG")
     axes.plot([CHECK_HZ], [transistors], "kD", markersize=6, label="transistors, core extracted")
+    for corner in CORNERS:
+        axes.plot([50], [cavg_transistors[corner]], "D", color=COLOURS[corner], markersize=6, fillstyle="none")
+    axes.plot([], [], "kD", fillstyle="none", label=f"transistors, {CAVG_FARADS * 1e9:g} nF, three corners")
     band(axes, LIMIT_PCT, f"±{LIMIT_PCT} % limit")
-    log_axis(axes, [20, 100, 1e3, 1e4, 1e5])
-    axes.set_xticklabels(["20", "100", "1k", "10k", "100k"])
+    log_axis(axes, [10, 100, 1e3, 1e4, 1e5])
+    axes.set_xticklabels(["10", "100", "1k", "10k", "100k"])
     axes.set_xlabel("input frequency (Hz)")
     axes.set_ylabel("RMS error (%)")
     axes.grid(alpha=0.3)
@@ -260,11 +286,13 @@ def run_models(workers):
         levels = {(corner, level): pool.submit(model_level, corner, level)
                   for corner in CORNERS for level in LEVELS_UA}
         frequencies = [pool.submit(model_frequency, frequency) for frequency in FREQUENCIES]
+        averaged = [pool.submit(model_frequency, frequency, CAVG_FARADS) for frequency in CAVG_FREQUENCIES]
         level_errors = {corner: [levels[corner, level].result() for level in LEVELS_UA] for corner in CORNERS}
         frequency_errors = [run.result() for run in frequencies]
-    print(f"model decks: {len(levels) + len(frequencies)} runs on {workers} cores in "
+        cavg_errors = [run.result() for run in averaged]
+    print(f"model decks: {len(levels) + len(frequencies) + len(averaged)} runs on {workers} cores in "
           f"{(time.time() - started) / 60:.1f} min", file=sys.stderr)
-    return level_errors, frequency_errors
+    return level_errors, frequency_errors, cavg_errors
 
 
 def dc_transfers(sqdiv):
@@ -272,10 +300,10 @@ def dc_transfers(sqdiv):
     transfers = {}
     for corner in CORNERS:
         path = sqdiv.folder / corner / f"sqdiv_dc_{DIVISOR_UA}u.txt"
-        iin, quotient = extract.squarer_points(path, divisor)
+        iin, quotient, delivered = extract.squarer_points(path, divisor)
         if iin.size < 100 or iin.max() < 7.9 * divisor or iin.min() > -7.9 * divisor:
             raise Failure(f"{path.relative_to(ROOT)}: the ramps do not reach eight divisors")
-        transfers[corner] = (iin / divisor, quotient / divisor)
+        transfers[corner] = (iin / delivered, quotient / delivered)
     return transfers
 
 
@@ -295,6 +323,10 @@ def main():
     # sign-off runs, one command per bench
     levels = ",".join(f"{level}u" for level in TRANSISTOR_LEVELS_UA)
     loop = Run("foyrms", "loop_sine", CORNERS, 3, "--at", f"irms={levels}", "--samples", "0")
+    crest_levels = ",".join(f"{level}u" for level in CREST_LEVELS_UA)
+    crest = Run("foyrms", "loop_sine", CORNERS, 2, "--at", f"irms={crest_levels}", "--at", "crest=1", "--samples", "0",
+                label="foyrms.loop_sine_crest")
+    cavg = Run("foyrms", "cavg_sine", CORNERS, 1)
     sweep = Run("foyrms", "model_sweep", CORNERS, 1)
     sqdiv = Run("foyrms_sqdiv", "sqdiv_dc", CORNERS, 1)
     wake = Run("foyrms", "wake", ["typical"], 1)
@@ -306,18 +338,23 @@ def main():
     wake.finish([wake.folder / "typical" / name for name in ("wake.txt", "post.log")])
 
     # model decks, on the cores the transistor loop leaves
-    model_errors, frequency_errors = run_models(CORES - (loop.cores if loop.process.poll() is None else 0))
+    model_errors, frequency_errors, cavg_errors = run_models(CORES - (loop.cores if loop.process.poll() is None else 0))
 
     loop.finish([loop_folder(loop, corner, level) / "post.log" for corner in CORNERS for level in TRANSISTOR_LEVELS_UA]
                 + [loop_folder(loop, "typical", 20) / "loop_sine.txt"])
     transistor_errors = {corner: [logged(loop_folder(loop, corner, level) / "post.log", "error_pct")
                                   for level in TRANSISTOR_LEVELS_UA] for corner in CORNERS}
     check_error = transistor_frequency(loop)
+    crest.finish([crest_folder(crest, corner, level) / "post.log" for corner in CORNERS for level in CREST_LEVELS_UA])
+    crest_errors = {corner: [logged(crest_folder(crest, corner, level) / "post.log", "error_pct")
+                             for level in CREST_LEVELS_UA] for corner in CORNERS}
+    cavg.finish([cavg.folder / corner / "post.log" for corner in CORNERS])
+    cavg_transistors = {corner: logged(cavg.folder / corner / "post.log", "error_pct") for corner in CORNERS}
 
     # plots
     plot_dc_transfer(dc_transfers(sqdiv))
-    plot_rms_level(model_errors, transistor_errors)
-    plot_rms_frequency(frequency_errors, check_error)
+    plot_rms_level(model_errors, transistor_errors, crest_errors)
+    plot_rms_frequency(frequency_errors, check_error, cavg_errors, cavg_transistors)
     wake_time, (wake_output,) = waveform(wake.folder / "typical/wake.txt", 1, 7.2e-3)
     plot_wake(wake_time, wake_output)
 
@@ -329,6 +366,11 @@ def main():
         for level, error in zip(TRANSISTOR_LEVELS_UA, transistor_errors[corner]):
             figures.append((f"transistor_error_pct_{corner}_{level}u", error))
     figures.append(("model_within_5pct_above_hz", lowest_passing_frequency(FREQUENCIES, frequency_errors)))
+    figures.append(("model_cavg_within_5pct_above_hz", lowest_passing_frequency(CAVG_FREQUENCIES, cavg_errors)))
+    for corner in CORNERS:
+        for level, error in zip(CREST_LEVELS_UA, crest_errors[corner]):
+            figures.append((f"crest_error_pct_{corner}_{level}u", error))
+        figures.append((f"cavg_50hz_error_pct_{corner}", cavg_transistors[corner]))
     figures.append((f"model_error_pct_{CHECK_HZ:g}hz", frequency_errors[FREQUENCIES.index(CHECK_HZ)]))
     figures.append((f"transistor_error_pct_{CHECK_HZ:g}hz", check_error))
     figures += ripple(loop_folder(loop, "typical", 20) / "loop_sine.txt")

@@ -6,15 +6,19 @@ to 3.6 V and -40 to 125 C, untrimmed, draws about 86 uA while it runs and a few 
 when it is disabled, and settles within 3 ms of enable. It is meant for watching converter and
 harvester currents without a digitiser.
 
+Two options reach beyond that. With CREST high the macro runs in a crest mode, in which pulses up
+to three times the RMS stay inside the square law. CAVG brings out the filter's capacitor node, so
+a capacitor there extends the input range down to tens of hertz.
+
 ## How it works
 
 ```
- EN ──► pdown ──► clamps on every bias net, shunt on I0 and IIN
+ EN, CREST ──► pdown ──► clamps on every bias net, shunt on I0 and IIN, crest lines QGC, IFC, PBC
  I0 ──► v2gen ──► cascode and filter biases, floor reference, divisor offset, remainder keep-alive
           │ V2 = IDIV + Ic through the turnaround
-          ▼                                Isq/11 out of F              If = Irms/40
+          ▼                                Isq/11 out of F (CAVG)       If = Irms/40
  IIN ──► sqdiv (pair, V2 stack, M3, summing mirror, remainder) ──► lpf ──────► mirror ──► IRMS
-          ▲ ◄── IDIV2 = Irms + 2f ─────────────────────────────────────────────┤
+          ▲ ◄── IDIV2 = Irms + 2f (crest: 2 Irms + 2f) ───────────────────────┤
           └ QG from v2gen                                                       └──► IDIV to v2gen
 ```
 
@@ -52,9 +56,36 @@ exact. The remainder diode takes its gate from IDIV2 through a source follower, 
 cascodes on IDIV2 in saturation, and a 0.44 uA keep-alive holds it on at every zero crossing of the
 input, with its 1:11 copy handed back to F.
 
-There is no clocked logic in the macro. The enable path is two transistor inverters in
-foyrms_pdown, simulated as transistors in every testbench, so no logic testbench, Icarus reset test
-or OpenROAD flow applies.
+### Crest mode
+
+With the divisor at Irms/2 the square law holds for peaks below 4 Id = 2 Irms, so the default mode
+covers crest factors up to 2. In crest mode (CREST and EN high) the divisor is the whole output,
+Id = Irms. The mirror then sinks 40 If into IDIV and 80 If from IDIV2 through 20 and 40 more units,
+with the floors unchanged, and a second copy XQO2 doubles the draw from F. The keep-alive's return
+to F doubles with it (XKF2), so the keep-alive still cancels. The mode claims peaks up to three
+divisors. Past that, M3 leaves saturation at fast_hot, and M2 and M3C lose their headroom at
+slow_cold.
+
+A sine in crest mode peaks at only 1.4 divisors, where the core's square-law excess is larger than
+over the default mode's 2.8 divisors, and it read 0.4 to 9% high. So a twelfth diode unit XQX and a
+twelfth keep-alive unit XKA2 join in crest mode and scale the output by sqrt(11/12), about -4.3%.
+
+Each crest group has its gate switched in foyrms_pdown. The NMOS groups (IFC for the mirror, QGC
+for XQO2 and XQX) go between their line and VSS, and the PMOS group (PBC for XKA2 and XKF2) goes
+between PBIAS and VDD, since a PMOS gate taken to VSS would turn its unit hard on. The lines carry
+no DC current, so the switches add no error. With EN low CREST is ignored, and a change of CREST
+while enabled settles like a wake-up.
+
+### External averaging
+
+CAVG is the filter node F. A capacitor from CAVG to VSS adds to the 145 pF on chip and lowers the
+filter pole in proportion. The loop's settling and the wake-up slow in the same proportion, and the
+lowest input frequency for 5% falls with the pole. Left open, the pin changes nothing but its own
+wiring capacitance, and every locked row runs with it open.
+
+There is no clocked logic in the macro. The enable path is two transistor inverters, and the crest
+decode a NAND and an inverter, in foyrms_pdown, simulated as transistors in every testbench, so no
+logic testbench, Icarus reset test or OpenROAD flow applies.
 
 ## Pins
 
@@ -64,11 +95,13 @@ or OpenROAD flow applies.
 | VSS | ground | 0 V | |
 | IIN | bipolar current in | 4 to 40 uA rms, peak below twice the output, pin near 0.9 V | current source with 20 Mohm and 2 pF to VSS |
 | I0 | reference current in | 5 uA, pin near 1 V | 5 uA source with 10 Mohm and 1 pF |
-| EN | logic in, high enables | 0 or VDD | 1 kohm source |
+| EN | logic in, high enables | 0 or VDD | 1 kohm source, 10 ns edges |
+| CREST | logic in, high selects crest mode | 0 or VDD, ignored while EN is low | 1 kohm source, 10 ns edges |
+| CAVG | filter capacitor node | open, or a capacitor to VSS | open, or 1 nF or 10 nF where a row says so |
 | IRMS | current out, sinks | 4 to 40 uA, pin from 0.6 V to VDD | diode-connected sg13_hv_pmos W/L = 20u/2u from VDD with 1 pF |
 
 With EN low, pdown shunts I0 and IIN to VSS, pulls every PMOS gate line to VDD and every NMOS gate
-line to VSS, so no branch conducts. I0 may stay applied.
+line to VSS, so no branch conducts. I0 may stay applied, and CREST may be at either level.
 
 ## Operating conditions
 
@@ -77,58 +110,77 @@ line to VSS, so no branch conducts. I0 may stay applied.
 | supply | 2.7 to 3.6 V |
 | temperature | -40 to 125 C |
 | reference current I0 | 5 uA |
-| input level | 4 to 40 uA rms |
-| crest factor | at most 2 (input peak below 4 Id = 2 Irms) |
-| input frequency | about 1.1 kHz and above for 5% (see below); the rows are specified at 10 kHz |
+| input level | 4 to 40 uA rms; in crest mode 4 to 20 uA rms |
+| crest factor | at most 2 (input peak below 4 Id = 2 Irms); in crest mode at most 3 |
+| input frequency | about 1 kHz and above for 5% with CAVG open, about 16 Hz and above with 10 nF on CAVG (model, see below); the rows are specified at 10 kHz |
+| capacitor on CAVG | none, or any value to VSS; its leakage adds to the quotient (see below) |
 
 ## Results
 
 The corners are typical (tt, 3.3 V, 27 C), slow_cold (ss, 2.7 V, -40 C, resistors and capacitors
-wcs) and fast_hot (ff, 3.6 V, 125 C, bcs). Each figure names its view: schematic (every block a
-schematic with estimated wire loads), extracted (the squarer/divider core as drawn and extracted
-with capacitance, the other blocks schematic) or model (the Verilog-A model with parameters fitted to
-block runs at the same corner).
+wcs) and fast_hot (ff, 3.6 V, 125 C, bcs). Each figure names its view: extracted (the
+squarer/divider core as drawn and extracted with capacitance, the other blocks schematic with
+estimated wire loads), schematic (every block a schematic) or model (the Verilog-A model with
+parameters fitted to block runs at the same corner).
 
-Unless a row says otherwise, the extracted figures come from `signoff run --release
-signoff/foyrms.toml`, the schematic figures from `signoff sim signoff/foyrms.toml loop_sine --schematic`
-and `signoff sim signoff/foyrms.toml sqdiv_dc --schematic` at the three corners, and the model
-figures from the model_sweep, model_fit and model_crest benches of the same release run.
+The extracted figures come from `signoff sim signoff/foyrms.toml` with every transistor bench at
+the corners of its rows (the mismatch row with its 30 seeds), the schematic DC transfer from `make
+forced-drains` (its "as built" case), and the model figures from the model_fit, model_sweep,
+model_crest and model_check benches. CAVG is open and CREST low unless a row says otherwise.
 
 | row | limit | view | typical | slow_cold | fast_hot |
 |---|---|---|---|---|---|
-| RMS error, 10 kHz sine, 4 uA rms | within 5% | schematic | -1.05% | -2.48% | +1.03% |
-| | | extracted | -1.03% | -2.46% | +1.05% |
-| | | model | -2.09% | -3.26% | -0.56% |
-| RMS error, 10 kHz sine, 20 uA rms | within 5% | schematic | +0.77% | +0.65% | +0.69% |
-| | | extracted | +0.78% | +0.66% | +0.69% |
-| | | model | -0.28% | +0.51% | -0.96% |
-| RMS error, 10 kHz sine, 40 uA rms | within 5% | schematic | -0.19% | +0.00% | -1.94% |
-| | | extracted | -0.19% | +0.01% | -1.94% |
-| | | model | -1.12% | -2.00% | -3.66% |
-| RMS error mismatch sigma, 20 uA rms, 30 seeds | at most 1.5% | extracted | 1.15% | | |
-| DC transfer for \|Iin\| up to twice the divisor | at most 2% of full scale | schematic | 2.89% | 2.91% | 5.70% |
-| | | extracted | 2.93% | 2.91% | 5.75% |
-| Largest fall of the quotient up to 8 divisors | at most 0.1% of full scale | extracted | 0.0002% | 0.035% | 0.0006% |
+| RMS error, 10 kHz sine, 4 uA rms | within 5% | extracted | -1.01% | -2.45% | +1.03% |
+| | | model | -1.48% | -2.92% | +0.51% |
+| RMS error, 10 kHz sine, 20 uA rms | within 5% | extracted | +0.78% | +0.66% | +0.69% |
+| | | model | +0.49% | +0.30% | +0.20% |
+| RMS error, 10 kHz sine, 40 uA rms | within 5% | extracted | -0.19% | +0.01% | -1.94% |
+| | | model | -0.36% | -0.22% | -2.67% |
+| RMS error mismatch sigma, 20 uA rms, 30 seeds | at most 1.5% | extracted | 0.83% | | |
+| DC transfer for \|Iin\| up to twice the divisor | at most 2% of full scale | schematic | 2.91% | 2.90% | 5.71% |
+| | | extracted | 2.95% | 2.91% | 5.76% |
+| Largest fall of the quotient up to 8 divisors | at most 0.1% of full scale | extracted | 0.0002% | 0.0001% | 0.0007% |
 | Saturation margin, 40 uA rms | at least 150 mV | extracted | | 160.6 mV | |
-| Local loop phase margin, 4 and 40 uA rms | at least 45 deg | extracted | 56.7 deg | 58.2 deg | 55.0 deg |
-| Local loop gain margin, 4 and 40 uA rms | at least 10 dB | extracted | 19.97 dB | 20.06 dB | 19.95 dB |
-| Filter pole | 1 to 3 kHz | schematic | 1690 Hz | 1163 Hz | 2546 Hz |
+| Local loop phase margin, 4 and 40 uA rms | at least 45 deg | extracted | 56.7 deg | 58.3 deg | 55.0 deg |
+| Local loop gain margin, 4 and 40 uA rms | at least 10 dB | extracted | 19.95 dB | 20.04 dB | 19.93 dB |
+| Filter pole | 1 to 3 kHz | schematic | 1689 Hz | 1162 Hz | 2544 Hz |
 | Filter capacitance | at most 150 pF | schematic | 145.1 pF | | |
-| Wake-up, distance from final 3 ms after enable | at most 5% | extracted | 1e-8% | 2e-8% | 3e-7% |
-| Start-up with zero input, settled output | at most 200 nA | extracted | 50.7 nA | 32.8 nA | 119.9 nA |
-| Overload recovery, 3 ms after the step | at most 5% | extracted | 1e-7% | 2e-7% | 3e-7% |
-| Loop step overshoot, 20 to 40 uA rms and back | at most 5% | extracted | 9e-7% | 8e-8% | 1e-6% |
-| Power-down supply current, I0 off | at most 200 nA | extracted | | | 38.7 nA |
+| Wake-up, distance from final 3 ms after enable | at most 5% | extracted | 5e-6% | 3e-6% | 3e-7% |
+| Start-up with zero input, settled output | at most 200 nA | extracted | 52.0 nA | 33.7 nA | 119.1 nA |
+| Overload recovery, 3 ms after the step | at most 5% | extracted | 5e-7% | 5e-6% | 2e-7% |
+| Loop step overshoot, 20 to 40 uA rms and back | at most 5% | extracted | 3e-6% | 7e-7% | 1e-7% |
+| Power-down supply current, I0 off | at most 200 nA | extracted | | | 39.3 nA |
 | Active supply current, 20 uA rms | at most 250 uA | extracted | 86.0 uA | | |
-| Model against transistors, 20 uA rms | within 2% | model and extracted | 1.05% | | |
-| RMS error from 2 to 40 uA rms, worst (stretch) | within 10% | model | 6.76% | 9.11% | 3.66% |
-| RMS error, pulse train of crest factor 3, 10 uA rms (stretch) | within 5% | model | -18.7% | -16.8% | -43.2% |
+| Model against transistors, 20 uA rms | within 2% | model and extracted | 0.28% | | |
+| Model against transistors, 4, 20 and 40 uA rms (stretch, our own) | within 2% | model and extracted | 0.47% | 0.48% | 0.74% |
+| RMS error from 2 to 40 uA rms, worst (stretch) | within 10% | model | 6.13% | 8.62% | 2.67% |
+| RMS error, pulse train of crest factor 3, 10 uA rms, crest mode (stretch) | within 5% | model | +5.41% | +0.51% | +4.12% |
+
+The rows below are our own and gate nothing. They hold the specification's limits against the
+options, all on transistors with the core extracted.
+
+| row | limit | typical | slow_cold | fast_hot |
+|---|---|---|---|---|
+| Crest mode, 10 kHz sine, 4 uA rms | within 5% | +0.68% | -2.04% | +3.82% |
+| Crest mode, 10 kHz sine, 10 uA rms | within 5% | -0.25% | -1.98% | +0.94% |
+| Crest mode, 10 kHz sine, 20 uA rms | within 5% | -2.03% | -3.61% | -1.53% |
+| Crest mode, pulses of crest factor 3, 10 uA rms, positive / negative, CAVG open | within 5% | +7.48% / +8.28% | +1.66% / +2.29% | +7.66% / +15.27% |
+| Crest mode, the same pulses with 1 nF on CAVG | within 5% | -3.34% / -2.65% | -5.88% / -5.28% | -3.80% / -0.64% |
+| Crest mode, start-up with zero input | at most 200 nA | 83.5 nA | 45.9 nA | 225.2 nA |
+| Crest mode, saturation margin, pulses of either sign peaking at 60 uA, 20 uA rms | at least 150 mV | | 150.3 mV | |
+| CREST raised and lowered while enabled, distance from final 3 ms later | at most 5% | 6e-6% | 4e-6% | 3e-7% |
+| Power-down supply current with CREST high | at most 200 nA | | | 39.5 nA |
+| Crest mode mismatch sigma, 20 uA rms, 30 seeds (`make mismatch-crest`) | | 1.48% | | |
+| 10 nF on CAVG, 50 Hz sine, 20 uA rms | within 5% | -1.27% | -0.63% | -2.56% |
+| 10 nF on CAVG, wake-up to within 5%, 1 kHz sine, 20 uA rms | at most 210 ms (3 ms scaled by the capacitance) | 15 ms | | |
+| 10 nF on CAVG, start-up with zero input | at most 200 nA | | | 119.1 nA |
 
 The wake-up, overload and step figures are tiny because the loop has settled well before the 3 ms
 mark. At typical the period-averaged output is within 5% of final 0.3 ms after enable and within
 0.1% after 0.5 ms. The mismatch, headroom, local-loop, power-down and active rows are judged at the
-corners the specification names. The extracted and schematic views agree within 0.05% on every RMS figure, so
-the drawn core adds no error of its own that the benches can see.
+corners the specification names. At typical the schematic reads -1.03% and +0.77% at 4 and 20 uA
+rms against -1.01% and +0.78% with the core extracted, so the drawn core adds no error of its own
+that the benches can see.
 
 ![RMS error against input level](plot_rms_level.png)
 
@@ -138,36 +190,75 @@ the drawn core adds no error of its own that the benches can see.
 
 The plots are made by `make datasheet` (doc/plots.py), which reruns the transistor benches it needs
 with `signoff sim` at the three corners and the model decks on the fitted parameters. The
-transistor points of the level plot are the extracted loop_sine runs, and the model lines are the
-model at twelve levels.
+transistor points of the level plot are the extracted loop_sine runs, in the default mode (dots)
+and in crest mode (squares), and the model lines are the model at twelve levels.
+
+## External averaging
+
+A capacitor C on CAVG sits in parallel with the filter's own capacitance Cint, so the pole scales
+as fp x Cint / (Cint + C), and the loop's settling, wake-up and the lowest input frequency for 5%
+scale with it. The table uses the lpf bench's poles and the cap_cmim total of the netlist at each
+corner (145.1 pF typical, 10% more at slow_cold and 10% less at fast_hot); the capacitor on CAVG is
+taken as ideal.
+
+| capacitor on CAVG | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| open | 1689 Hz | 1162 Hz | 2544 Hz |
+| 1 nF | 214 Hz | 160 Hz | 294 Hz |
+| 10 nF | 24.2 Hz | 18.3 Hz | 32.8 Hz |
+| 100 nF | 2.45 Hz | 1.85 Hz | 3.32 Hz |
+
+With 10 nF a 50 Hz sine at 20 uA rms reads -1.27%, -0.63% and -2.56% at the three corners, and
+the output settles to within 5% of final 15 ms after enable at typical (1 kHz input), against
+0.3 ms with CAVG open.
+
+Any current into CAVG other than the quotient adds to it. At 4 uA rms the mean draw at F is about
+91 nA, and the loop halves the effect, so 1 nA of leakage costs about 0.55% of the reading (0.11%
+at 20 uA rms). The capacitor's own leakage and the leakage of whatever else touches the pin
+(a pad's ESD diodes leak a few pA at F's bias at 125 C) should stay well below a nanoampere for a
+reading at the low end. The macro holds CAVG near VDD - 1.2 V, never below about 0.78 V, while
+enabled and parks it at VDD while disabled, so the capacitor is charged to VDD at each wake-up.
 
 ## Known limits
 
-The crest factor is limited to 2. With the divisor at half the output, the square law holds for
-peaks below 4 Id = 2 Irms, and above that the quotient only grows as |Iin| - 2 Id, so peaky
-waveforms read low. A sine (crest factor 1.41) uses 71% of the range. On a 10 kHz pulse train of
-crest factor 3 at 10 uA rms the model reads 18.7% low at typical, 16.8% at slow_cold and 43.2% at
-fast_hot, where the positive side of the core also rolls off early. A divisor at the full output
-would reach crest factor 4 at four times the sensitivity to subtraction errors. It is not built.
+In the default mode the crest factor is limited to 2. With the divisor at half the output, the
+square law holds for peaks below 4 Id = 2 Irms, and above that the quotient only grows as
+|Iin| - 2 Id, so peaky waveforms read low. A sine (crest factor 1.41) uses 71% of the range. For
+crest factors up to 3, crest mode is the choice. In the previous landing, before crest mode, the
+model read a 10 kHz pulse train of crest factor 3 at 10 uA rms 18.7% low at typical, 16.8% at
+slow_cold and 43.2% at fast_hot.
+
+In crest mode, pulse trains at 10 kHz read high with CAVG open (+7.5% to +15.3%). The filter pole
+near 1.7 kHz cannot hold the divisor steady between pulses that are 100 us apart, so it sags
+before each pulse and the quotient of the pulse is inflated. Sines are not affected, because their
+ripple cancels to first order. With 1 nF on CAVG the pole is about 210 Hz at typical, and the same
+pulses read -3.3% and -2.7% at typical, -3.8% and -0.6% at fast_hot, and -5.9% and -5.3% at
+slow_cold, where the core's gain at three divisors is lowest. The crest mode's zero-input output is
+also about twice the default mode's, 225 nA at fast_hot, so the low end of its range reads high
+there (+3.8% at 4 uA rms). The mode is claimed from 4 to 20 uA rms. Above 20 uA rms the divisor
+leaves the core's characterised range, and peaks beyond three divisors put M3 in triode at fast_hot
+and take M2 and M3C below 150 mV at slow_cold.
 
 The input must not be too slow. The filter pole (1.2 to 2.5 kHz over the corners) lets part of the
 input's square through to the divisor, and the loop then follows the input rather than its average.
-At low frequency the model reads 9.4% low, near the mean of |Iin|, which is 10% below the RMS of a
-sine. The model at typical and 20 uA rms stays within 5% from about 1.1 kHz upward (1136 Hz in
-`make datasheet`), and at 1 kHz the transistors read -5.09% against -5.52% for the model, both with
-the core extracted.
+At low frequency the model reads about 9.4% low, near the mean of |Iin|, which is 10% below the RMS
+of a sine. The model at typical and 20 uA rms stays within 5% from about 1.0 kHz upward (1009 Hz) with CAVG open,
+and from 15.8 Hz upward with 10 nF on CAVG (`make datasheet`). At 1 kHz the transistors read
+-5.09% against -5.04% for the model, both with the core extracted.
 
 ![RMS error against input frequency](plot_rms_frequency.png)
 
 The output ripples at twice the input frequency. At 10 kHz and 20 uA rms it swings 3.0 uA peak to
 peak (15% of the output) at typical, so a stage that needs a steady value must average it.
 
-The squarer/divider's own DC transfer misses its 2% of full scale row (5.75% at fast_hot and a
-2 uA divisor, 2.93% at typical and 2.91% at slow_cold). Most of it is a zero-input output that
-rises with the supply and a gain that drifts with the divisor and the corner. The loop hides much of
-it, because the divisor and its subtraction come from the same mirror, so the RMS error stays within
-2.5% at every corner. The analysis and the three attempts are in the design failures, and the row
-stays open.
+The squarer/divider's own DC transfer misses its 2% of full scale row (5.76% at fast_hot and a
+2 uA divisor, 2.95% at typical and 2.91% at slow_cold, with the divisor set through the output
+mirror). Most of the worst figure is a zero-input output from the drains of XPG and M2, which rises
+with the supply and the temperature. What binds once that is gone is the quad's gain over the
+square law, which moves with temperature, so no fixed correction meets the row. The loop hides
+much of it, because the divisor and its subtraction come from the same mirror, so the RMS error
+stays within 2.5% at every corner. The row stands out of reach untrimmed, and the three DC transfer
+attempt records hold the runs and the analysis.
 
 Below 4 uA rms, outside the specified range, the output reads lower and lower: the model gives
 -6.8% at 2 uA rms at typical and -9.1% at slow_cold, still within the 10% of the stretch row.
@@ -182,9 +273,14 @@ The model is model/foyrms.va, one Verilog-A module with the macro's pins, compil
 build/model/foyrms.osdi (`make model`). It writes the loop as its equations: the squarer/divider law
 at the divisor IDIV plus the divisor offset Ic, the subtraction of IDIV2 against twice the divisor at
 10/11 scale, a floor at minus the keep-alive's share for the remainder that cannot run dry, the
-filter as a single pole on a tenth of the quotient, the mirror ratios and floors, the output with a
-soft compliance into its load, and the supply current. EN low or I0 missing takes every current to
-zero and the supply to its leakage. The model uses continuous-time constructs only.
+filter as the node CAVG with its own capacitance, fed through a resistance from a level below VDD
+and drawn by a tenth of the quotient, the output mirror's gate line with its reference law and gate
+capacitance, the mirror ratios and floors of each mode, the output with a soft compliance into its
+load, the input pin, and the supply current. EN low or I0 missing takes every current to zero, the
+input pin to its power-down shunt and the supply to its leakage. CREST, taken with EN, switches the
+divisor to the whole output, the mirror to its crest-mode ratios, and the draw from CAVG to two
+copies of a twelve-unit diode. A capacitor on the CAVG pin adds to the model's own, as it does on
+the macro. The model uses continuous-time constructs only.
 
 For a quotient q at loop scale, input x and effective divisor Idc = IDIV + Ic, the law is
 
@@ -196,55 +292,64 @@ each polarity, because at fast_hot the positive side rolls off much earlier than
 law rises monotonically with |x|, so it clips the way the transistors do.
 
 Every parameter comes from block runs at the corner in use. The extraction (foyrms/extract.py) runs
-three block decks through the corner's header and netlist, so the core is the extracted one where
-it is drawn, and fits:
+the block decks through the corner's header and netlist, so the core is the extracted one where it
+is drawn, and fits:
 
 | parameters | block run | fit |
 |---|---|---|
-| zero, gain, knees, ceilings and sharpness at 2, 10 and 20 uA divisors | sqdiv_dc: v2gen and the core with the filter and mirror loading F, slow ramps of Iin to eight divisors each way | grid start, then a simplex on the squared error, points beyond three divisors weighted by a quarter |
-| filter gain and offset, krms, kdiv2, kdiv, floors on IDIV2 and IDIV, Ic, supply current, IIN pin voltage | model_mirror: the filter driven by six DC draws from 50 nA to 1 uA, the mirror working into v2gen, the core and the output load | straight lines through the step averages |
-| filter pole | lpf: AC current transfer of the filter loaded by the mirror | 3 dB point |
+| zero, gain, knees, ceilings and sharpness at 2, 10 and 20 uA divisors | sqdiv_dc: v2gen and the core, the divisor set through the output mirror, F held where the loop puts it, slow ramps of Iin to eight divisors each way | grid start, then a simplex on the squared error, points beyond three divisors weighted by a quarter; the bench mirror's own subtraction error is taken out of zero |
+| input pin voltage and resistance at the same divisors | sqdiv_dc, the IIN pin voltage | a line over three divisors each way |
+| filter gain and offset, the resistance and level behind CAVG, the reference law, krms, kdiv2, kdiv, floors on IDIV2 and IDIV, Ic, supply current, in each mode | model_mirror: the filter driven by six DC draws from 50 nA to 1 uA, the mirror working into v2gen, the core and the output load, run with CREST low and high | straight lines through the step averages, leaving out steps that fall off the line by more than 1% of full scale |
+| capacitance on CAVG | lpf: AC current transfer of the filter loaded by the mirror | from the 3 dB point and the resistance |
+| gate capacitance of the mirror's gate line, in each mode | model_gate: AC transfer from IF to IRMS at a 250 nA draw | from the 3 dB point and the reference law's gm |
+| supply leakage and input shunt with EN low | powerdown | the largest step average, and the pin voltage against ±20 uA |
 
-Between the three divisors the squarer parameters are interpolated in the logarithm of the divisor,
-and held at the end values outside. The 10/11 subtraction scale and the keep-alive floor are the
-design's ratios, and the leakage with EN low is a plain parameter (the powerdown bench holds the
-transistors' figure).
+Between the three divisors the squarer and pin parameters are interpolated in the logarithm of the
+divisor, and held at the end values outside. The 10/11 subtraction scale, the crest mode's 2 x 11/12
+draw and the keep-alive floor are the design's ratios.
 
-The model_fit bench runs the transistor loop and the model side by side at typical on the same
-10 kHz, 20 uA rms testbench: 20.153 uA from the transistors (core extracted) and 19.942 uA from the
-model, 1.05% apart against 2% allowed. Over the levels the model reads about 1% below the
-transistors at typical (see the level plot). In runs of the block decks outside the benches, the law
-matches the transistor core within 0.14% on a 10 kHz sine at a fixed 10 uA divisor, and the filter
-with the mirror gives the same output under a 10 kHz rectified draw as under its DC mean, so the
-difference arises in the closed loop. It was not traced further.
+Checked against the transistors on the same testbench (the model_check bench, core extracted), the
+model differs by 0.47% at typical, 0.48% at slow_cold and 0.74% at fast_hot at worst, over 4, 20 and
+40 uA rms at 10 kHz and, at typical, 20 uA rms at 1 kHz. The locked model_agreement row (20 uA rms,
+typical) reads 0.28%. The mirror's gate line was the missing piece before. Its gate capacitance of
+about 10 pF against the reference unit is a second pole at 11 to 57 kHz, and the model without it
+read about 1% low.
+
+These limits rest on the model alone: the RMS error from 2 to 40 uA rms (the level plot's lines and
+the stretch row model_range), the lowest input frequency for 5% with CAVG open and with 10 nF, and
+the model_crest row. The specification's binding rows and every row of our own above are on
+transistors.
 
 To use the model in a testbench, load the OSDI file (`osdi build/model/foyrms.osdi` in .spiceinit,
 or the [spice] osdi key of a signoff configuration) and include a fitted card, which the model
 benches write as foyrms_fit.model in their run folders:
 
-    NDUT VDD 0 IIN I0 EN IRMS foyrms_fit
+    NDUT VDD 0 IIN I0 EN CREST CAVG IRMS foyrms_fit
 
 The second planted circuit fault of the sign-off, one unit too many in the IDIV branch of the output
-mirror, moves the model with the transistors. The transistor loop at typical and 20 uA rms reads
-+9.2%, the model follows through kdiv to +8.3% (model_sweep, from -0.28%), and model_agreement
-stays at 0.75%. The sign-off judges a planted fault on a binding row only, and the one binding row
-of the model compares it with the transistors, so the fault is caught by the transistor row
-rms_typical. The first planted circuit fault (IDIV2 without its doubled floor) is caught by
-startup_zero, and the layout fault (the tie strips without their pSD implant) by DRC.
+mirror, moves the model with the transistors through kdiv. In the previous landing's run the
+transistor loop at typical and 20 uA rms read +9.2% and the model +8.3%, with model_agreement at
+0.75%. The sign-off judges a planted fault on a binding row only, and the one binding row of the
+model compares it with the transistors, so the fault is caught by the transistor row rms_typical.
+The first planted circuit fault (IDIV2 without its doubled floor) is caught by startup_zero, and the
+layout fault (the tie strips without their pSD implant) by DRC.
 
 ## Layout
 
 ![The drawn squarer/divider core](foyrms_sqdiv_layout.png)
 
-The squarer/divider core is drawn by layout/foyrms_sqdiv.py with gdstk. It measures 153.8 um by
-245.8 um (37794 um2). Every device whose ratio sets the remainder S - IDIV2 sits in common-centroid
-arrays with dummies: the pair, the V2 stack, M3 with its cascode, the summing mirror and the
-remainder diode with its copy. M2, S2 and M3C each sit in an isolated p-well on nBuLay with the bulk
-on the source, and a substrate tie strip runs under every row. The core has no DRC error in the
-kit's deck as the sign-off runs it, and the benches simulate Magic's extraction (capacitance only)
-with the isolated wells added by layout/extract_isolbox.py. `make lvs-standin` matches the layout
-against a twin schematic without the isolbox lines (20 devices and 10 ports) and counts three
-isolated wells against three isolbox instances. Our own measurement of the kit's rules (`make
-kit-rules`) puts every N+ area within 8.50 um of a tie, against 20 um for LU.b, and finds no metal
-line wide enough for the wide-line spacing rules. The other four blocks are schematics with
-estimated wire loads.
+The squarer/divider core is drawn by layout/foyrms_sqdiv.py with gdstk. It measures 178.7 um by
+248.6 um (44424 um2). The devices of the core whose ratios set the remainder S - IDIV2 sit in
+common-centroid arrays with dummies: the pair, the V2 stack, M3 with its cascode, the summing
+mirror and the remainder diode with its copies. XQO keeps the centre of XQ's array, so the default
+mode's pair is exact. The crest units XQO2 and XQX share the middle row, and the crest mode's pair
+(XQ with XQX against XQO with XQO2) is 1.88 um apart. M2, S2 and M3C each sit in an isolated
+p-well on nBuLay with the bulk on the source, and a substrate tie strip runs under every row. The
+core has no DRC error in the kit's deck as the sign-off runs it, and the benches simulate Magic's
+extraction (capacitance only) with the isolated wells added by layout/extract_isolbox.py. `make
+lvs-standin` matches the layout against a twin schematic without the isolbox lines (23 devices and
+11 ports) and counts three isolated wells against three isolbox instances. Our own measurement of
+the kit's rules (`make kit-rules`) puts every N+ area within 8.50 um of a tie, against 20 um for
+LU.b, and finds no metal line wide enough for the wide-line spacing rules. The other four blocks
+are schematics with estimated wire loads, so the 2:1 of IDIV2 to IDIV and the turnaround XPT:XPG,
+which also set the remainder, are not protected by a drawn layout yet.

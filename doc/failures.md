@@ -134,61 +134,27 @@ cascode, needed too much VGS. The cascode XQC is now wide and short (W=16u L=2u)
 
 ## Start-up figure refused for its scale
 
-signoff refused the startup figure `irms_na = 0.00225` as seeming to lack its unit's prefix. The
-settled output with zero input is a few picoamperes, so the startup bench lists `irms_na` under
-`as_printed`.
+signoff once refused the startup figure `irms_na = 0.00225` as seeming to lack its unit's prefix,
+and the bench listed `irms_na` under `as_printed`. Once the divisor offset replaced ICOMP the
+settled output was tens of nanoamperes (32.6 to 117.2 nA on the schematic), so the exception no
+longer held, and it is gone. The post keeps the output's sign and gives no figure when the means of
+the last two 0.5 ms windows differ by more than 2%, since a run that ends before the loop settles
+would otherwise read low.
 
 ## Zero-input output of the squarer/divider follows the supply
 
-With the divisor offset and the 1:11 copy in place, the DC transfer row was still missed, and at a
-small divisor most of the error was the core's output at Iin = 0. It rose with VDD. Every pair of
-devices whose currents are subtracted to form the remainder should see equal drains, and two did
-not: the turnaround copy XPG (drain at V2, so VSD = VDD - V2) against its diode XPT, and M2 (drain at
-PSUM, which follows VDD) against the stack's S2 (a diode at V2). Neither has room for a cascode at
-2.7 V, slow, -40 C, where V2 is 2.34 V and PSUM 1.87 V at zero input.
-
-We cut the drain sensitivity instead. The eight constant-sum devices (M1, M2, M3, M3C, S1, S2 and
-their matches) became two 30u/10u segments in series with W/L kept at 1.5, the turnaround went from
-200u/4u to 500u/10u, and 2Ic is now taken by two copies of the Ic stack rather than one unit. The
-sqdiv_dc bench also draws the quotient from the filter's input now, so F sits where the loop puts it
-(it was held at 1.2 V by a source), and Iin rests at zero for 2 ms before the negative ramp, because
-the filter was still settling from the positive ramp and read as a 0.09% reversal.
-
-The zero-input output at typical, at VDD of 2.7, 3.3 and 3.6 V, with each drain in turn forced to
-its mate's voltage by a controlled source in a scratch copy (`signoff sim signoff/foyrms.toml
-sqdiv_dc --corner typical --schematic --at vdd=2.7,3.3,3.6`, then the forced copies run by hand):
-
-| divisor | as built | XPG forced | M2 forced | both forced |
-|---|---|---|---|---|
-| 2 uA | 15.0, 25.2, 30.7 nA | 9.8, 16.5, 20.7 nA | 7.2, 11.9, 14.7 nA | 2.1, 3.4, 4.8 nA |
-| 10 uA | 8.2, 52.2, 69.1 nA | 6.7, 28.2, 37.4 nA | 3.4, 26.9, 35.8 nA | 2.0, 3.2, 4.4 nA |
-
-Before the change the review of the first landing measured 32, 49 and 57 nA at 2 uA and 17, 88 and
-115 nA at 10 uA. The composites took the supply slope down by about a third, and the two drains
-still carry about equal shares. The worst DC transfer error went from 7.94% to 5.60% of full scale
-(fast_hot, 2 uA divisor), with 2.85% at typical and 2.91% at slow_cold. The row stays listed.
+The squarer/divider's output at Iin = 0 rose with VDD, because XPG against XPT and M2 against S2
+see different drains and neither has room for a cascode at slow_cold. The constant-sum devices
+became two-segment series composites, the turnaround 500u/10u, and 2Ic two copies of the Ic
+stack, which took the worst DC transfer error from 7.94% to 5.60% of full scale. The change, its
+run and its figures are the first record of the DC transfer row ("DC transfer, attempt 1: drain
+sensitivity cut").
 
 ## Replica subtraction tried and not kept
 
-As the next step on the same cause we built, in a scratch copy, a subtraction that copies the V2
-stack rather than taking IDIV2 from the output mirror. S2 drained from a half-width replica of the
-summing diode, so it saw M2's drain at zero input. A copy of S1 in foyrms_v2gen held V2 where the
-stack carried the turnaround's current, and two units of S1 with a cascode of two units of S2 sank
-twice the stack current from the remainder node. The zero-input output fell to 0.2 to 8 nA at a
-2 uA divisor across the corners, and the worst DC transfer error to 3.7% (slow_cold, 10 uA), with
-M3's cascode made twice as wide to trim the top of the range at fast_hot.
-
-It was not kept, because it breaks the headroom row. The subtraction cascode needs its drain at
-least MID + 0.40 V + 0.15 V, about 1.73 V, at 2.7 V, slow, -40 C, while the summing mirror's cascode
-allows the remainder node at most about 2.12 V, and the remainder node swings 0.46 V over a
-40 uA rms period (1.49 to 1.94 V). The headroom bench read -83 mV on that cascode. A narrower
-follower moved the window but not the swing (+88 mV on the copy's cascode, 158 mV left on the
-summing mirror's), and with its bulk on VSS the cascode reached 150 mV but the zero-input output
-rose to 29 to 50 nA at 10 and 20 uA. The wider M3C also left M3C at 127 mV. A review of this plan,
-recorded in doc/design_review.rst, found the same cascode fault and proposed a PMOS copy of the
-replica current folded into an NMOS sink on NCAS, which adds two mirrors to the subtraction. That is
-the next attempt on the DC transfer row. A keep-alive current in the remainder diode, cancelled at F,
-would shrink the swing and is the other way to open the window.
+A subtraction copied from the V2 stack removed most of the zero-input output but left its cascode
+at -83 mV at 2.7 V, slow, -40 C, so it was not kept. It is the second record of the DC transfer
+row ("DC transfer, attempt 2: replica subtraction").
 
 ## Headroom at 2.7 V, slow, -40 C
 
@@ -299,28 +265,65 @@ full, and a test checks it.
 
 ## DC transfer: the divisor offset retuned, and what is left
 
-As the third attempt on the DC transfer row we moved the one correction that acts on the gain at
-every divisor, the divisor offset Ic, in scratch copies of foyrms_v2gen (`signoff sim
-signoff/foyrms.toml sqdiv_dc --corner typical,slow_cold,fast_hot`, core extracted). Ic was made one
-I0 unit (0.5 uA), four stacked units (0.125 uA) and nothing, with 2Ic following.
+No divisor offset other than the built 0.25 uA did better, and no fixed correction can follow the
+quad's gain over the square law, which moves with temperature. The third record of the DC
+transfer row ("DC transfer, attempt 3: the divisor offset retuned, and what binds") holds the
+runs and the analysis, with the drains of XPG and M2 forced to their mates by `make forced-drains`.
+The row stands out of reach untrimmed.
 
-| Ic | typical | slow_cold | fast_hot |
-|---|---|---|---|
-| 0 | 11.94% | 10.00% | 14.99% |
-| 0.125 uA | 5.98% | 4.08% | 9.03% |
-| 0.25 uA, as built | 2.93% | 2.91% | 5.75% |
-| 0.5 uA | 9.03% | 11.08% | 6.36% |
+## Crest-mode sines read high
 
-The built value is the best of the four, and no value meets the row. A larger Ic helps the 10 and
-20 uA divisors and overcorrects the 2 uA divisor, where its share of the core's current is largest.
+The first crest mode, with the divisor at Irms and two XQO copies, read a 10 kHz sine +5.5%, +4.3%
+and +2.3% high at 4, 10 and 20 uA rms at typical, and up to +9.0% at fast_hot (`signoff sim
+signoff/foyrms.toml loop_sine --corner typical,slow_cold,fast_hot --at irms=4u,10u,20u --at crest=1
+--schematic`). A sine in crest mode peaks at 1.4 divisors, and the core's square-law excess is
+larger there than over the default mode's 2.8 divisors, which the 1:11 copy was sized for. A
+twelfth diode unit XQX, switched in with the crest lines, scales the output by sqrt(11/12), and a
+twelfth keep-alive unit XKA2 keeps the keep-alive cancelled at F. The sine now reads -3.61% to
++3.82% from 4 to 20 uA rms over the three corners, core extracted.
 
-We then asked how far any fixed correction can go, from the transfers of the release run. With the
-best single offset subtracted at each corner (one offset for all three divisors of a corner), the
-worst error is still 2.2% at typical, 2.8% at slow_cold and 4.0% at fast_hot. With an offset and a
-gain fitted to each corner and divisor on its own, what is left is 1.0 to 1.9% of full scale, the
-largest at fast_hot and a 20 uA divisor, where the positive side falls short at the top of the range.
-The fitted gains spread from 0.967 to 1.035 over the corners and divisors, and the zero-input output
-from 0.8% to 5.2% of full scale at the 2 uA divisor, rising with the supply. To stay within 2%, the
-offset would have to vanish and the gain hold within about 0.3% at every corner and divisor, which
-an untrimmed fixed correction in this core cannot do. The row stays in signoff/pending with its best
-figure, 5.75% of full scale at fast_hot.
+## Crest-mode pulse trains read high
+
+A 10 kHz pulse train of crest factor 3 at 10 uA rms read +12.9% and +13.7% at typical in crest mode
+(schematic, before XQX), although its peaks stay within three divisors. The filter pole near
+1.7 kHz lets the divisor sag between pulses 100 us apart, so each pulse meets a low divisor and its
+quotient is inflated; a sine's ripple cancels to first order and a pulse's does not. With 1 nF on
+CAVG the same pulses read +1.4% and +2.2% (schematic), which confirmed the cause. With XQX in
+place the transistors read +7.5% to +15.3% with CAVG open and -5.9% to -0.6% with 1 nF over the
+corners, core extracted. No fix inside the 150 pF of the filter row was found, so the crest mode
+asks for a capacitor on CAVG for pulsed inputs, and the row stays listed.
+
+## Headroom bench lost the filter node
+
+When F became the CAVG port of the macro, the headroom deck's probe v(xdut.f) no longer existed and
+every headroom run stopped with 'RHS "v(xdut.cavg)" invalid'. A port is named by the net it joins
+at the level above, so the deck reads v(CAVG).
+
+## Headroom row counted an idle crest cascode
+
+With XQC2 added to the headroom probes, the default mode's headroom read 34 mV at slow_cold. XQC2
+is the crest copy's cascode, and in the default mode its copy is off, so it carries no current and
+its source floats. The margin of an idle device says nothing about saturation, so the post counts
+XQC2 only in crest mode (it prints its margin in both). The default mode reads 160.6 mV on M3C as
+before, and crest mode 150.3 mV at its largest claimed peak, 60 uA at 20 uA rms.
+
+## Model read about 1% low
+
+The model read about 1% below the transistors at typical over the levels. The output mirror's gate
+line IF carries about 10 pF of gate capacitance against the reference unit, which is a second pole
+between 11 and 57 kHz in the default mode and near 17 kHz at 250 nA in crest mode. The model had no
+such pole. It now has the gate line as a node with the reference unit's law and capacitance fitted
+from a block run (model_gate), and model_check agrees within 0.74% at every corner.
+
+## Model zero counted the mirror twice
+
+Once sqdiv_dc set the divisor through the output mirror, the zero fitted from it already held
+10/11 of the bench mirror's IDIV2 - 2 IDIV, and the model subtracted the same term again at its
+own divisor. The extraction takes the bench mirror's share out of the fitted zero.
+
+## Model mirror fit ran away in crest mode
+
+At slow_cold in crest mode IDIV2 reaches only 66.9 uA on the top step of model_mirror instead of
+80 uA. A straight line through that step gave kdiv2c of 0.87 and a floor of 2.4 uA, and the model
+ran away to 559 uA. The fit now leaves out steps more than 1% of full scale off the line, and the
+model does not reproduce that compression.
