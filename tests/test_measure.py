@@ -107,6 +107,24 @@ def test_settling_error_is_a_magnitude():
     assert measure.settling_error_pct(102.0, 100.0) == pytest.approx(2.0)
 
 
+@pytest.mark.parametrize("means, settled", [
+    ([5.0, 9.0, 9.7, 10.2, 9.9, 10.0], 3e-3),  # from below, last excursion at the third period
+    ([15.0, 10.8, 9.2, 10.1, 10.0, 10.0], 4e-3),  # from above, a dip past 5% on the way
+])
+def test_settling_time_is_the_end_of_the_last_period_outside(means, settled):
+    ends = 1e-3 * np.arange(1, len(means) + 1)
+    assert measure.settling_time(ends, means, 10.0, 5.0) == pytest.approx(settled)
+
+
+def test_settling_time_within_from_the_start_is_the_first_period():
+    assert measure.settling_time([1e-3, 2e-3], [10.1, 10.0], 10.0, 5.0) == pytest.approx(1e-3)
+
+
+def test_settling_time_never_settled_fails():
+    with pytest.raises(measure.MeasurementError, match="still"):
+        measure.settling_time([1e-3, 2e-3], [5.0, 8.0], 10.0, 5.0)
+
+
 def test_overshoot_of_rising_step_looks_above_final():
     means = [25.0, 42.0, 40.5, 40.0]
     assert measure.overshoot_pct(means, 20.0, 40.0) == pytest.approx(10.0)

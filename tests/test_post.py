@@ -151,3 +151,57 @@ def test_headroom_short_record_fails(tmp_path):
     write_wrdata(tmp_path / "headroom.txt", time, time)
     with pytest.raises(measure.MeasurementError, match="columns"):
         post.headroom(tmp_path, crest=False)
+
+
+def toggle_record(folder, first, second, final=20e-6):
+    """The crest_toggle run: the output off final by `first` then `second` (shares) 3 ms after each change."""
+    time = np.linspace(0.0, 11.1e-3, 22201)
+    stimulus = final * math.sqrt(2) * np.sin(2 * math.pi * time / post.PERIOD)
+    output = np.full_like(time, final)
+    for toggle, share in zip(post.CREST_TOGGLES, (first, second)):
+        late = (time > toggle + 2.9e-3) & (time <= toggle + 3e-3)
+        output[late] = final * (1 + share)
+    write_wrdata(folder / "crest_toggle.txt", time, stimulus, output)
+
+
+@pytest.mark.parametrize("first, second", [(0.04, 0.01), (0.01, 0.04)])
+def test_crest_toggle_takes_the_worse_change(tmp_path, capsys, first, second):
+    toggle_record(tmp_path, first, second)
+    post.crest_toggle(tmp_path)
+    values = figures(capsys.readouterr().out)
+    assert values["error_pct"] == pytest.approx(4.0, rel=0.02)
+    assert values["error_crest_pct"] == pytest.approx(0.0, abs=0.01)
+
+
+def test_crest_toggle_short_run_fails(tmp_path):
+    time = np.linspace(0.0, 5e-3, 5001)
+    write_wrdata(tmp_path / "crest_toggle.txt", time, time, time)
+    with pytest.raises(measure.MeasurementError, match="outside the run"):
+        post.crest_toggle(tmp_path)
+
+
+@pytest.mark.parametrize("gain", [0.97, 1.02])
+def test_cavg_sine_averages_whole_50_hz_periods(tmp_path, capsys, gain):
+    time = np.linspace(0.0, 0.2, 40001)
+    stimulus = 20e-6 * math.sqrt(2) * np.sin(2 * math.pi * 50 * time)
+    # a 100 Hz ripple of 10% averages out over whole 20 ms periods only
+    output = gain * 20e-6 * (1 + 0.1 * np.cos(4 * math.pi * 50 * time + 0.3))
+    write_wrdata(tmp_path / "cavg_sine.txt", time, stimulus, output)
+    post.cavg_sine(tmp_path)
+    assert figures(capsys.readouterr().out)["error_pct"] == pytest.approx(100 * (gain - 1), abs=0.01)
+
+
+def test_cavg_wake_time_from_enable(tmp_path, capsys):
+    time = np.linspace(0.0, 0.12, 120001)
+    # first order from enable with a 5 ms time constant: within 5% after 15 ms, so 15 whole periods
+    rise = np.clip(time - 200e-6, 0.0, None)
+    write_wrdata(tmp_path / "cavg_wake.txt", time, 20e-6 * (1 - np.exp(-rise / 5e-3)))
+    post.cavg_wake(tmp_path)
+    values = figures(capsys.readouterr().out)
+    assert values["wake_ms"] == pytest.approx(16.0, abs=1.01)
+    assert values["irms_final_ua"] == pytest.approx(20.0, rel=1e-3)
+
+
+def test_cavg_wake_missing_record_fails(tmp_path):
+    with pytest.raises(measure.MeasurementError, match="no such file"):
+        post.cavg_wake(tmp_path)

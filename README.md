@@ -69,8 +69,8 @@ IDIV (40 If) and forty more join IDIV2 (80 If), with the floors unchanged. A sec
 the draw from F, a second keep-alive return XKF2 cancels the doubled copy of the keep-alive, and
 a twelfth diode unit XQX with a twelfth keep-alive unit XKA2 scales the output by sqrt(11/12). The
 last pair is there because a sine in crest mode only reaches 1.4 divisors, where the core's
-square-law excess is larger than over the default mode's 2.8 divisors, and it read 2 to 9% high
-without it. Each crest unit group has its gate switched in foyrms_pdown: NMOS groups between their
+square-law excess is larger than over the default mode's 2.8 divisors, and it read 0.4 to 9%
+high without it. Each crest unit group has its gate switched in foyrms_pdown: NMOS groups between their
 line (QG, IF) and VSS, the PMOS group between PBIAS and VDD, since a PMOS gate at VSS would turn
 its unit hard on. The lines carry no DC current, so the switches add no error. The mode claims
 peaks up to three divisors. Beyond that M3 leaves saturation at fast_hot and M2 and M3C lose their
@@ -85,12 +85,14 @@ There is no clocked logic in the macro. The enable path is two transistor invert
 decode a NAND and an inverter, inside foyrms_pdown, simulated in every bench, so no logic
 testbench, Icarus reset test or OpenROAD flow applies.
 
-The Verilog-A model, model/foyrms.va, writes the loop as its equations and is compiled by OpenVAF.
-Its parameters are never typed in: each model bench first runs the blocks at its own corner through
-the sign-off's netlist (the squarer/divider's DC transfer at 2, 10 and 20 uA divisors on the
-extracted core, the filter and mirror at six DC points, the filter's AC transfer) and fits them with
-foyrms/extract.py. model_fit compares the model with the transistor loop at typical, and
-model_sweep and model_crest carry the long records on the model alone.
+The Verilog-A model, model/foyrms.va, writes the loop as its equations, with the CREST and CAVG
+pins, and is compiled by OpenVAF. Its parameters are never typed in: each model bench first runs
+the blocks at its own corner through the sign-off's netlist (the squarer/divider's DC transfer at
+2, 10 and 20 uA divisors on the extracted core, the filter and mirror at six DC points in each
+mode, the filter's and the mirror gate line's AC transfers, and power-down) and fits them with
+foyrms/extract.py. model_fit compares the model with the transistor loop at typical, model_check
+at 4, 20 and 40 uA rms at every corner and at 1 kHz, and model_sweep and model_crest carry the
+long records on the model alone.
 
 ## Results
 
