@@ -96,9 +96,9 @@ long records on the model alone.
 
 ## Results
 
-Figures from `signoff sim signoff/foyrms.toml` with every bench at the corners of its rows (the
-mismatch row with its 30 seeds), and from `signoff run signoff/foyrms_sqdiv.toml` for the drawn
-core alone. In both, foyrms_sqdiv is Magic's extraction of the drawn core (capacitance only) with
+Figures from the whole `signoff run signoff/foyrms.toml` and `signoff run
+signoff/foyrms_sqdiv.toml` of a `.ci/run` on a fresh clone (the mismatch row with its 30 seeds).
+In both, foyrms_sqdiv is Magic's extraction of the drawn core (capacitance only) with
 its isolated wells added by layout/extract_isolbox.py, and the other four blocks are schematics
 with estimated wire loads. signoff labels every row of the models configuration "on the
 schematic", because four of the five blocks are. The model rows run the Verilog-A model on
@@ -179,6 +179,12 @@ the wide-line spacing rules.
 - The LVS of the drawn core, which the sign-off cannot run on a schematic with the kit's isolbox
   (a 'tool:' row; `make lvs-standin` stands in). A 'tool:' row may not stand at a release.
 - The four blocks not drawn yet, each with its own locked row and configuration to come.
+
+A whole `.ci/run` on a fresh clone with an empty HOME (tests, model, layout, extraction, LVS
+stand-in, kit-rule figures and both sign-offs) took 29 min 30 s on 8 cores and ended with SIGNOFF
+OPEN on both configurations: 17 of the 18 binding rows met, dc_transfer open as out of reach, and
+every planted fault caught. Most of that time is the sign-off of signoff/foyrms.toml, whose spec
+check ran 26 min.
 
 ## Running it
 

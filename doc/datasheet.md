@@ -126,7 +126,8 @@ parameters fitted to block runs at the same corner).
 The extracted figures come from `signoff sim signoff/foyrms.toml` with every transistor bench at
 the corners of its rows (the mismatch row with its 30 seeds), the schematic DC transfer from `make
 forced-drains` (its "as built" case), and the model figures from the model_fit, model_sweep,
-model_crest and model_check benches. CAVG is open and CREST low unless a row says otherwise.
+model_crest and model_check benches. The whole sign-off of a `.ci/run` on a fresh clone gave the
+same figures. CAVG is open and CREST low unless a row says otherwise.
 
 | row | limit | view | typical | slow_cold | fast_hot |
 |---|---|---|---|---|---|
