@@ -181,10 +181,12 @@ the wide-line spacing rules.
 - The four blocks not drawn yet, each with its own locked row and configuration to come.
 
 A whole `.ci/run` on a fresh clone with an empty HOME (tests, model, layout, extraction, LVS
-stand-in, kit-rule figures and both sign-offs) took 29 min 30 s on 8 cores and ended with SIGNOFF
-OPEN on both configurations: 17 of the 18 binding rows met, dc_transfer open as out of reach, and
-every planted fault caught. Most of that time is the sign-off of signoff/foyrms.toml, whose spec
-check ran 26 min.
+stand-in, kit-rule figures and both sign-offs) took 29 min 30 s and, in a second run, 32 min 35 s
+on 8 cores, and ended with SIGNOFF OPEN on both configurations: 17 of the 18 binding rows met,
+dc_transfer open as out of reach, and every planted fault caught. That is at or a little over the
+30 minutes that CI aims at. Most of it is the spec check of signoff/foyrms.toml (26 and 29 min),
+about 175 CPU minutes in all, of which the 30 mismatch seeds take a fifth, the crest-mode pulse
+trains another fifth and model_check a tenth.
 
 ## Running it
 
