@@ -16,7 +16,7 @@ from mismatch_split import project_copy
 CORNERS = "typical,slow_cold,fast_hot"
 FORCES = {
     "XPG": ("foyrms_v2gen", "XPG V2 IDIV VDD VDD", "XPG PGD IDIV VDD VDD", "EPG PGD V2 IDIV V2 1"),
-    "M2": ("foyrms_sqdiv", "XM2A PSUM V2 M2M IIN", "XM2A M2D V2 M2M IIN", "EM2 M2D PSUM V2 PSUM 1"),
+    "M2": ("foyrms_sqdiv", "XM2A PSUM V2 M2M PAIR", "XM2A M2D V2 M2M PAIR", "EM2 M2D PSUM V2 PSUM 1"),
 }
 CASES = {"as built": (), "XPG forced": ("XPG",), "M2 forced": ("M2",), "both forced": ("XPG", "M2")}
 FIGURE = re.compile(r"^sqdiv_dc (\w+): (.*)$", re.MULTILINE)

@@ -14,10 +14,10 @@ VLOAD VLOAD 0 {vdd}
 
 * blocks as in the top level, with F and QG split
 XGEN VDD 0 I0 IDIV V2 NCAS PCAS PBIAS IB IFLOOR IDIV2 QGA FC PBC foyrms_v2gen
-XCORE VDD 0 IIN V2 IDIV2 FC NCAS PCAS PSUM QGB QGC foyrms_sqdiv
+XCORE VDD 0 IIN V2 IDIV2 FC NCAS PCAS PSUM QGB QGC PBIAS OFF foyrms_sqdiv
 XLPF VDD 0 F IF IB PG NG V2P foyrms_lpf
 XMIR VDD 0 IF IFLOOR NCAS IRMS IDIV2 IDIV IFC foyrms_mirror
-XPD VDD 0 EN I0 IIN V2 NCAS PCAS PBIAS IDIV IDIV2 PSUM F PG NG IF IFLOOR V2P QGB CREST QGC IFC PBC foyrms_pdown
+XPD VDD 0 EN I0 IIN V2 NCAS PCAS PBIAS IDIV IDIV2 PSUM F PG NG IF IFLOOR V2P QGB CREST QGC IFC PBC OFF foyrms_pdown
 
 * wire loads of the top level
 CW1 IIN 0 60f

@@ -18,6 +18,8 @@ GROUPS = {
     "turnaround": {"foyrms_v2gen": r"XP[TG]"},
     "pair and M3": {"foyrms_sqdiv": r"XM[123].*"},
     "V2 stack": {"foyrms_sqdiv": r"XS[12].*"},
+    "input stage mirrors": {"foyrms_sqdiv": r"X(AN|ON|BP|OP)"},
+    "input stage bias and common gates": {"foyrms_sqdiv": r"X(IQ|INB|IPB|IGP|IN|IP)"},
     "filter": {"foyrms_lpf": r"X.*"},
     "biases and offset": {"foyrms_v2gen": r"X(?!P[TG]).*"},
 }

@@ -2,11 +2,11 @@
 VDD VDD 0 {vdd}
 VLOAD VLOAD 0 {vdd}
 XGEN VDD 0 I0 IDIV V2 NCAS PCAS PBIAS IB IFLOOR IDIV2 QG FC PBC foyrms_v2gen
-XCORE VDD 0 IIN V2 IDIV2 FC NCAS PCAS PSUM QG QGC foyrms_sqdiv
+XCORE VDD 0 IIN V2 IDIV2 FC NCAS PCAS PSUM QG QGC PBIAS OFF foyrms_sqdiv
 XLPF VDD 0 F IF IB PG NG V2P foyrms_lpf
 .nodeset v(F)={vdd-1.2}
 XMIR VDD 0 IFM IFLOOR NCAS IRMS IDIV2M IDIVM IFC foyrms_mirror
-XPD VDD 0 EN I0 IIN V2 NCAS PCAS PBIAS IDIV IDIV2 PSUM F PG NG IFM IFLOOR V2P QG CREST QGC IFC PBC foyrms_pdown
+XPD VDD 0 EN I0 IIN V2 NCAS PCAS PBIAS IDIV IDIV2 PSUM F PG NG IFM IFLOOR V2P QG CREST QGC IFC PBC OFF foyrms_pdown
 VEN EN 0 {vdd}
 VCR CREST 0 {crest*vdd}
 VFC FC 0 {vdd-1.2}

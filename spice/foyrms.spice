@@ -2,10 +2,10 @@
 .subckt foyrms VDD VSS IIN I0 EN CREST CAVG IRMS
 
 XGEN VDD VSS I0 IDIV V2 NCAS PCAS PBIAS IB IFLOOR IDIV2 QG CAVG PBC foyrms_v2gen
-XCORE VDD VSS IIN V2 IDIV2 CAVG NCAS PCAS PSUM QG QGC foyrms_sqdiv
+XCORE VDD VSS IIN V2 IDIV2 CAVG NCAS PCAS PSUM QG QGC PBIAS OFF foyrms_sqdiv
 XLPF VDD VSS CAVG IF IB PG NG V2P foyrms_lpf
 XMIR VDD VSS IF IFLOOR NCAS IRMS IDIV2 IDIV IFC foyrms_mirror
-XPD VDD VSS EN I0 IIN V2 NCAS PCAS PBIAS IDIV IDIV2 PSUM CAVG PG NG IF IFLOOR V2P QG CREST QGC IFC PBC foyrms_pdown
+XPD VDD VSS EN I0 IIN V2 NCAS PCAS PBIAS IDIV IDIV2 PSUM CAVG PG NG IF IFLOOR V2P QG CREST QGC IFC PBC OFF foyrms_pdown
 
 * estimated wire loads
 * Routing between blocks is not drawn yet, so every inter-block net carries a
@@ -34,4 +34,5 @@ CW23 CAVG VSS 100f
 CW24 QGC VSS 40f
 CW25 IFC VSS 60f
 CW26 PBC VSS 40f
+CW27 OFF VSS 60f
 .ends foyrms

@@ -1,5 +1,5 @@
 * FoyRMS enable buffer and power-down switches
-.subckt foyrms_pdown VDD VSS EN I0 IIN V2 NCAS PCAS PBIAS IDIV IDIV2 PSUM F PG NG IF IFLOOR V2P QG CREST QGC IFC PBC
+.subckt foyrms_pdown VDD VSS EN I0 IIN V2 NCAS PCAS PBIAS IDIV IDIV2 PSUM F PG NG IF IFLOOR V2P QG CREST QGC IFC PBC OFF
 
 * enable buffer
 XBN1 OFF EN VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68u pd=2.68u  $ minimum-size inverter, drives switch gates only

@@ -1,30 +1,53 @@
 * FoyRMS squarer/divider core
-.subckt foyrms_sqdiv VDD VSS IIN V2 IDIV2 F NCAS PCAS PSUM QG QG2
+.subckt foyrms_sqdiv VDD VSS IIN V2 IDIV2 F NCAS PCAS PSUM QG QG2 PBIAS OFF
 
-* Every constant-sum device is two 30u/10u segments in series (W/L 1.5, 600 um2). The drain
+* Every constant-sum device is two 13.5u/4.5u segments in series (W/L 1.5, 122 um2). The drain
 * segment takes almost all of VDS, so the composite sees half the drain sensitivity of one
-* segment: M2 and the stack's S2 see different drains and have no room for a cascode.
+* segment: M2 and the stack's S2 see different drains and have no room for a cascode. The
+* segments are 4.5 um long so that the pair's node PAIR keeps its pole above 6 MHz.
+
+* input stage
+* A complementary common-gate stage holds the pin IIN at a low impedance and hands its current to
+* the pair's node through two mirrors, so the source's capacitance no longer divides the current.
+* XIN and XIP run at Iq = 5 uA from a replica chain; each mirror passes one polarity, inverted,
+* which the square does not see. Only the mirror ratios set the offset and the gain at PAIR.
+XIQ VGN PBIAS VDD VDD sg13_hv_pmos w=50u l=2u ng=5 as=1.7e-11 ad=1.7e-11 ps=101.36u pd=101.36u  $ Iq from the PBIAS line, 5 uA
+XINB VGN VGN RS VSS sg13_hv_nmos w=20u l=1u ng=2 as=6.8e-12 ad=6.8e-12 ps=41.36u pd=41.36u  $ replica of XIN
+XIPB VGP VGP RS RS sg13_hv_pmos w=40u l=1u ng=4 as=1.36e-11 ad=1.36e-11 ps=81.36u pd=81.36u  $ replica of XIP
+XIGP VGP VGP VSS VSS sg13_hv_nmos w=40u l=1u ng=2 as=1.36e-11 ad=1.36e-11 ps=81.36u pd=81.36u  $ lifts VGP by one wide VGS, so XIP stays out of triode above PD
+XIN ND VGN IIN VSS sg13_hv_nmos w=20u l=1u ng=2 as=6.8e-12 ad=6.8e-12 ps=41.36u pd=41.36u  $ wide and short: moderate inversion at Iq, small capacitance on IIN
+XIP PD VGP IIN IIN sg13_hv_pmos w=40u l=1u ng=4 as=1.36e-11 ad=1.36e-11 ps=81.36u pd=81.36u  $ well on IIN, as XIPB's on RS
+XSGN VGN OFF VSS VSS sg13_hv_nmos w=1u l=2u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68u pd=2.68u  $ holds XIN off in power-down, leaks far below a nanoampere
+
+* stage mirrors
+* No cascodes: the devices carry no current for half of each cycle, and PD and ND sit within
+* 0.6 V of PAIR, which costs under 0.5% of gain at L = 5 and 2.5 um. The lengths are a trade
+* between the mirror pole (above 20 MHz at 5 uA) and the mismatch (about 0.6% and 0.45%).
+XAN PD PD VSS VSS sg13_hv_nmos w=20u l=5u ng=2 as=6.8e-12 ad=6.8e-12 ps=41.36u pd=41.36u  $ positive half into an NMOS sink on PAIR
+XON PAIR PD VSS VSS sg13_hv_nmos w=20u l=5u ng=2 as=6.8e-12 ad=6.8e-12 ps=41.36u pd=41.36u
+XBP ND ND VDD VDD sg13_hv_pmos w=20u l=2.5u ng=2 as=6.8e-12 ad=6.8e-12 ps=41.36u pd=41.36u  $ negative half into a PMOS source on PAIR
+XOP PAIR ND VDD VDD sg13_hv_pmos w=20u l=2.5u ng=2 as=6.8e-12 ad=6.8e-12 ps=41.36u pd=41.36u
 
 * V2 stack, fed with Id + Ic by the turnaround
-XS2A V2 V2 S2M MID sg13_hv_nmos w=30u l=10u ng=4 as=1.02e-11 ad=1.02e-11 ps=61.36u pd=61.36u  $ matches M2, body on source
-XS2B S2M V2 MID MID sg13_hv_nmos w=30u l=10u ng=4 as=1.02e-11 ad=1.02e-11 ps=61.36u pd=61.36u
-XISOS2 MID VDD VSS isolbox l=12.623e-6 w=187.977e-6  $ isolated p-well of S2, area and perimeter as drawn
-XS1A MID MID S1M VSS sg13_hv_nmos w=30u l=10u ng=4 as=1.02e-11 ad=1.02e-11 ps=61.36u pd=61.36u  $ matches M1
-XS1B S1M MID VSS VSS sg13_hv_nmos w=30u l=10u ng=4 as=1.02e-11 ad=1.02e-11 ps=61.36u pd=61.36u
+XS2A V2 V2 S2M MID sg13_hv_nmos w=13.5u l=4.5u ng=2 as=4.59e-12 ad=4.59e-12 ps=28.36u pd=28.36u  $ matches M2, body on source
+XS2B S2M V2 MID MID sg13_hv_nmos w=13.5u l=4.5u ng=2 as=4.59e-12 ad=4.59e-12 ps=28.36u pd=28.36u
+XISOS2 MID VDD VSS isolbox l=8e-6 w=80e-6  $ isolated p-well of S2, area and perimeter as drawn
+XS1A MID MID S1M VSS sg13_hv_nmos w=13.5u l=4.5u ng=2 as=4.59e-12 ad=4.59e-12 ps=28.36u pd=28.36u  $ matches M1
+XS1B S1M MID VSS VSS sg13_hv_nmos w=13.5u l=4.5u ng=2 as=4.59e-12 ad=4.59e-12 ps=28.36u pd=28.36u
 
 * constant-sum pair
-XM1A IIN IIN M1M VSS sg13_hv_nmos w=30u l=10u ng=4 as=1.02e-11 ad=1.02e-11 ps=61.36u pd=61.36u  $ largest Vov with V2 <= 2.35 V at slow_cold
-XM1B M1M IIN VSS VSS sg13_hv_nmos w=30u l=10u ng=4 as=1.02e-11 ad=1.02e-11 ps=61.36u pd=61.36u
-XM2A PSUM V2 M2M IIN sg13_hv_nmos w=30u l=10u ng=4 as=1.02e-11 ad=1.02e-11 ps=61.36u pd=61.36u  $ same as M1, body on source
-XM2B M2M V2 IIN IIN sg13_hv_nmos w=30u l=10u ng=4 as=1.02e-11 ad=1.02e-11 ps=61.36u pd=61.36u
-XISO2 IIN VDD VSS isolbox l=29.82e-6 w=70.08e-6  $ isolated p-well of M2, area and perimeter as drawn
+XM1A PAIR PAIR M1M VSS sg13_hv_nmos w=13.5u l=4.5u ng=2 as=4.59e-12 ad=4.59e-12 ps=28.36u pd=28.36u  $ largest Vov with V2 <= 2.35 V at slow_cold
+XM1B M1M PAIR VSS VSS sg13_hv_nmos w=13.5u l=4.5u ng=2 as=4.59e-12 ad=4.59e-12 ps=28.36u pd=28.36u
+XM2A PSUM V2 M2M PAIR sg13_hv_nmos w=13.5u l=4.5u ng=2 as=4.59e-12 ad=4.59e-12 ps=28.36u pd=28.36u  $ same as M1, body on source
+XM2B M2M V2 PAIR PAIR sg13_hv_nmos w=13.5u l=4.5u ng=2 as=4.59e-12 ad=4.59e-12 ps=28.36u pd=28.36u
+XISO2 PAIR VDD VSS isolbox l=15e-6 w=40e-6  $ isolated p-well of M2, area and perimeter as drawn
 
 * copy of I1 into the sum
-XM3A M3D IIN M3M VSS sg13_hv_nmos w=30u l=10u ng=4 as=1.02e-11 ad=1.02e-11 ps=61.36u pd=61.36u  $ same as M1
-XM3B M3M IIN VSS VSS sg13_hv_nmos w=30u l=10u ng=4 as=1.02e-11 ad=1.02e-11 ps=61.36u pd=61.36u
-XM3CA PSUM V2 M3CM M3D sg13_hv_nmos w=30u l=10u ng=4 as=1.02e-11 ad=1.02e-11 ps=61.36u pd=61.36u  $ as M2 at I1, holds M3's drain where M1's is at Iin = 0
-XM3CB M3CM V2 M3D M3D sg13_hv_nmos w=30u l=10u ng=4 as=1.02e-11 ad=1.02e-11 ps=61.36u pd=61.36u
-XISO3C M3D VDD VSS isolbox l=10.654e-6 w=221.766e-6  $ isolated p-well of M3C, area and perimeter as drawn
+XM3A M3D PAIR M3M VSS sg13_hv_nmos w=13.5u l=4.5u ng=2 as=4.59e-12 ad=4.59e-12 ps=28.36u pd=28.36u  $ same as M1
+XM3B M3M PAIR VSS VSS sg13_hv_nmos w=13.5u l=4.5u ng=2 as=4.59e-12 ad=4.59e-12 ps=28.36u pd=28.36u
+XM3CA PSUM V2 M3CM M3D sg13_hv_nmos w=13.5u l=4.5u ng=2 as=4.59e-12 ad=4.59e-12 ps=28.36u pd=28.36u  $ as M2 at I1, holds M3's drain where M1's is at Iin = 0
+XM3CB M3CM V2 M3D M3D sg13_hv_nmos w=13.5u l=4.5u ng=2 as=4.59e-12 ad=4.59e-12 ps=28.36u pd=28.36u
+XISO3C M3D VDD VSS isolbox l=8e-6 w=90e-6  $ isolated p-well of M3C, area and perimeter as drawn
 
 * summing mirror, S = I1 + I2
 XP1 SUMS PSUM VDD VDD sg13_hv_pmos w=960u l=3u ng=96 as=3.264e-10 ad=3.264e-10 ps=1921.36u pd=1921.36u  $ W/L 320 keeps PSUM high at the 60 uA peak, L=3u for matching

@@ -36,6 +36,7 @@ XNK2 NK I0 VSS VSS sg13_hv_nmos w=1u l=10u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68u p
 * divisor turnaround
 XPT IDIV IDIV VDD VDD sg13_hv_pmos w=500u l=10u ng=50 as=1.7e-10 ad=1.7e-10 ps=1001.36u pd=1001.36u  $ L=10u for low drain sensitivity, W/L 50 kept for VSD,sat
 XPG V2 IDIV VDD VDD sg13_hv_pmos w=500u l=10u ng=50 as=1.7e-10 ad=1.7e-10 ps=1001.36u pd=1001.36u  $ 1:1 copy into the V2 stack
+XCV2 V2 VSS cap_cmim w=44.7e-6 l=44.7e-6  $ 3 pF: the core's M2 gate-source capacitance would otherwise lift V2 with PAIR above a few hundred kHz
 
 * remainder level shift
 * The follower holds QG one VGS below IDIV2. CFF bypasses it above the QG pole, so the remainder
