@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Magic's extraction of foyrms_sqdiv with an isolbox line added for every drawn isolated p-well."""
+"""Magic's extraction of foyrms_sqdiv, its fingers merged, with an isolbox line added for every drawn isolated p-well."""
 
 import math
 import pathlib
@@ -9,6 +9,8 @@ import sys
 import tomllib
 
 import gdstk
+
+from merge_fingers import NetlistError, merge_fingers, mos_count
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CELL = "foyrms_sqdiv"
@@ -90,6 +92,14 @@ def main():
     text = EXTRACTED.read_text()
     if ".ends" not in text:
         fail(f"{EXTRACTED.relative_to(ROOT)} has no .ends")
+
+    # one instance a device, as the schematic writes it, so each device takes one mismatch draw
+    try:
+        merged = merge_fingers(text)
+    except NetlistError as error:
+        fail(f"{EXTRACTED.relative_to(ROOT)}: {error}")
+    print(f"MOS devices: {mos_count(text)} extracted, {mos_count(merged)} with the parallel fingers merged")
+    text = merged
 
     # isolated body nets of the extracted NMOS, as Magic spells them
     bodies = {fields[4] for fields in (line.split() for line in text.splitlines())
