@@ -16,19 +16,28 @@ CELL = "foyrms_sqdiv"
 # Sizes: finger width and length (um), fingers in a unit, units in a device.
 # The schematic's w is their product and its ng is fingers times units.
 SIZES = {
-    "SEGMENT": (7.5, 10.0, 4, 1),  # each half of M1, M2, S1, S2, M3, M3C
+    "SEGMENT": (6.75, 4.5, 2, 1),  # each half of M1, M2, S1, S2, M3, M3C
     "XP": (10.0, 3.0, 2, 48),      # XP1, XP2
     "XPC": (10.0, 2.0, 2, 8),      # XP1C, XP2C
     "XQCC": (8.0, 2.0, 22, 1),
     "XQ": (8.0, 10.0, 1, 11),
     "XQO": (8.0, 10.0, 1, 1),
     "XQC": (8.0, 2.0, 2, 1),
+    "XIN": (10.0, 1.0, 2, 1),      # XIN, XINB
+    "XIP": (10.0, 1.0, 4, 1),      # XIP, XIPB
+    "XIGP": (20.0, 1.0, 2, 1),
+    "XIQ": (10.0, 2.0, 5, 1),
+    "XSGN": (1.0, 2.0, 1, 1),
+    "XAN": (10.0, 5.0, 2, 1),      # XAN, XON
+    "XBP": (10.0, 2.5, 2, 1),      # XBP, XOP
 }
 XP_ROWS = 6
 SEGMENTS = ["XS2A", "XS2B", "XS1A", "XS1B", "XM1A", "XM1B", "XM2A", "XM2B", "XM3A", "XM3B", "XM3CA", "XM3CB"]
-TABLE_OF = {name: "SEGMENT" for name in SEGMENTS} | {"XP1": "XP", "XP2": "XP", "XP1C": "XPC", "XP2C": "XPC",
-                                                     "XQO2": "XQO", "XQX": "XQO", "XQC2": "XQC"}
-PORTS = ["VDD", "VSS", "IIN", "V2", "IDIV2", "F", "NCAS", "PCAS", "PSUM", "QG", "QG2"]
+TABLE_OF = ({name: "SEGMENT" for name in SEGMENTS}
+            | {name: name for name in ("XQCC", "XQ", "XQO", "XQC", "XIN", "XIP", "XIGP", "XIQ", "XSGN", "XAN", "XBP")}
+            | {"XP1": "XP", "XP2": "XP", "XP1C": "XPC", "XP2C": "XPC", "XQO2": "XQO", "XQX": "XQO", "XQC2": "XQC",
+               "XINB": "XIN", "XIPB": "XIP", "XON": "XAN", "XOP": "XBP"})
+PORTS = ["VDD", "VSS", "IIN", "V2", "IDIV2", "F", "NCAS", "PCAS", "PSUM", "QG", "QG2", "PBIAS", "OFF"]
 
 # layers
 ACTIV, GATPOLY, CONT, METAL1, VIA1, METAL2, VIA2, METAL3 = (1, 0), (5, 0), (6, 0), (8, 0), (19, 0), (10, 0), (29, 0), (30, 0)
@@ -66,7 +75,7 @@ def check_netlist():
         values = dict(re.findall(r"(\w+)=([\w.+-]+)", line.split("$")[0]))
         found[fields[0]] = (float(values["w"].rstrip("u")), float(values["l"].rstrip("u")), int(values["ng"]))
     wanted = {name: TABLE_OF.get(name, name) for name in found}
-    problems = [name for name in set(TABLE_OF) | {"XQCC", "XQ", "XQO", "XQC"} if name not in found]
+    problems = [name for name in sorted(TABLE_OF) if name not in found]
     for name, key in wanted.items():
         if key not in SIZES:
             problems.append(f"{name} (not in the size table)")
@@ -136,12 +145,12 @@ def quad_bands(x):
     device has its centroid there, and the isolated wells of S2 and M3C wrap around M2's.
     """
     rows = [  # (substrate unit, isolated unit, well net)
-        (segment("M3M", "IIN", "VSS"), segment("M3CM", "V2", "M3D"), "M3D"),    # M3 B, M3C B
-        (segment("S1M", "MID", "VSS"), segment("S2M", "V2", "MID"), "MID"),     # S1 B, S2 B
-        (segment("M1M", "IIN", "VSS"), segment("M2M", "V2", "IIN"), "IIN"),     # M1 B, M2 B
-        (segment("IIN", "IIN", "M1M"), segment("PSUM", "V2", "M2M"), "IIN"),    # M1 A, M2 A
-        (segment("MID", "MID", "S1M"), segment("V2", "V2", "S2M"), "MID"),      # S1 A, S2 A
-        (segment("M3D", "IIN", "M3M"), segment("PSUM", "V2", "M3CM"), "M3D"),   # M3 A, M3C A
+        (segment("M3M", "PAIR", "VSS"), segment("M3CM", "V2", "M3D"), "M3D"),     # M3 B, M3C B
+        (segment("S1M", "MID", "VSS"), segment("S2M", "V2", "MID"), "MID"),       # S1 B, S2 B
+        (segment("M1M", "PAIR", "VSS"), segment("M2M", "V2", "PAIR"), "PAIR"),    # M1 B, M2 B
+        (segment("PAIR", "PAIR", "M1M"), segment("PSUM", "V2", "M2M"), "PAIR"),   # M1 A, M2 A
+        (segment("MID", "MID", "S1M"), segment("V2", "V2", "S2M"), "MID"),        # S1 A, S2 A
+        (segment("M3D", "PAIR", "M3M"), segment("PSUM", "V2", "M3CM"), "M3D"),    # M3 A, M3C A
     ]
     width, length, _, _ = SIZES["SEGMENT"]
     bands = []
@@ -217,6 +226,47 @@ def mirror_bands(x):
         row = [dummy(length, width, "VDD", "p"), island(length, width, nets, "PSUM", "p"), dummy(length, width, "VDD", "p")]
         bands.append({"w": width, "groups": [group(row, "VDD", "p", x)]})
     return bands
+
+
+def mirror_pair(key, kind, gate, source, first, second):
+    """Two mirror devices of two fingers each in one island, A B B A, with a dummy at each end.
+
+    A's drain diffusions end the island and B's lies in its middle, so both centroids fall on
+    the island's centre.
+    """
+    width, length, fingers, units = SIZES[key]
+    if fingers * units != 2:
+        sys.exit(f"the A B B A pattern of {key} wants two fingers a device: check SIZES")
+    pattern = island(length, width, [first, source, second, source, first], gate, kind)
+    return [dummy(length, width, source, kind), pattern, dummy(length, width, source, kind)]
+
+
+def stage_bands(x):
+    """Input stage: the NMOS row, XIGP's row and the PMOS row.
+
+    The NMOS row holds the mirror XAN/XON, XINB, XIN and XSGN, and beside it XIPB and XIP, each
+    in its own NWell on its source. The PMOS row holds the mirror XBP/XOP and XIQ; it is drawn
+    as the lowest row of the summing mirror's NWell.
+    """
+    def device(key, nets, gate, kind="n"):
+        width, length, _, _ = SIZES[key]
+        return island(length, width, nets, gate, kind)
+
+    fingers = {key: SIZES[key][2] * SIZES[key][3] for key in SIZES}
+    nmos = group(mirror_pair("XAN", "n", "PD", "VSS", "PD", "PAIR")
+                 + [device("XIN", alternate("RS", ["VGN"], fingers["XIN"]), "VGN"),
+                    device("XIN", alternate("ND", ["IIN"], fingers["XIN"]), "VGN"),
+                    device("XSGN", alternate("VSS", ["VGN"], fingers["XSGN"]), "OFF")], "VSS", x=x)
+    # NWell 0.7 um around each group: 0.9 um to the NMOS tie, 2.6 um between the two wells (NW.b1)
+    replica = group([device("XIP", alternate("RS", ["VGP"], fingers["XIP"]), "VGP", "p")], "RS", "p", x=nmos["x1"] + 1.6)
+    common_gate = group([device("XIP", alternate("IIN", ["PD"], fingers["XIP"]), "VGP", "p")], "IIN", "p",
+                     x=replica["x1"] + 4.0)
+    tall = group([device("XIGP", alternate("VSS", ["VGP"], fingers["XIGP"]), "VGP")], "VSS", x=x)
+    pmos = group(mirror_pair("XBP", "p", "ND", "VDD", "ND", "PAIR")
+                 + [device("XIQ", alternate("VDD", ["VGN"], fingers["XIQ"]), "PBIAS", "p")], "VDD", "p", x=x)
+    return {"nmos": {"w": SIZES["XAN"][0], "groups": [nmos, replica, common_gate]},
+            "tall": {"w": SIZES["XIGP"][0], "groups": [tall]},
+            "pmos": {"w": SIZES["XBP"][0], "groups": [pmos]}}
 
 
 def check_centroid(bands):
@@ -383,13 +433,16 @@ def isolated_region(draw, bands, ys, tops):
     for index in range(len(bands) - 1):
         if bands[index]["well"] != bands[index + 1]["well"]:
             bottom = tops[index] + 0.4
+            # M2's well starts just under its first tie strip: every um2 of it loads PAIR
+            if bands[index + 1]["well"] == "PAIR":
+                bottom = snap(ys[index + 1] - WELL_SPACE - 0.08 - WALL)
             walls[index] = (bottom, bottom + WALL)
-            if bottom + WALL + WELL_SPACE > ys[index + 1]:
+            if bottom < tops[index] + 0.4 or bottom + WALL + WELL_SPACE > ys[index + 1]:
                 sys.exit(f"channel above quad row {index} is too low for a well wall")
     first, last = walls[0], walls[len(bands) - 2]
     inner = walls[1], walls[3]
     wells = {
-        "IIN": [(xc0, inner[0][1], xc1, inner[1][0])],
+        "PAIR": [(xc0, inner[0][1], xc1, inner[1][0])],
         "MID": [(x0 + RING, first[1], xc1, inner[0][0]), (x0 + RING, inner[1][1], xc1, last[0]),
                 (x0 + RING, first[1], x0 + RING + BRIDGE, last[0])],
         "M3D": [(x0 + RING, y0 + RING, x1 - RING, first[0]), (x0 + RING, last[1], x1 - RING, y1 - RING),
@@ -421,7 +474,8 @@ def build():
     quad = quad_bands(left)
     substrate = quad[0]["groups"][0]
     remainder = remainder_bands((substrate["x0"] + substrate["x1"]) / 2)
-    mirror = mirror_bands(left)
+    stage = stage_bands(left)
+    mirror = [stage["pmos"]] + mirror_bands(left)
 
     # remainder rows, spaced so that XQ's centroid falls on XQO's
     step = max(band_height(remainder[0]) / remainder[0]["steps"], band_height(remainder[1]) / remainder[1]["steps"])
@@ -432,6 +486,10 @@ def build():
         end = draw.channel(rising, top)
         y = snap(y + step * band["steps"]) if "steps" in band else end
     offsets = check_centroid(remainder)
+
+    # XIGP under the quad's substrate column, whose tie strip is the nearest one to its top
+    rising, top = draw.band(stage["tall"], end)
+    end = draw.channel(rising, top)
 
     # quad rows at one pitch, so the mirrored halves share the centroid, with room for a well wall
     pitch = snap(max([band_height(band) for band in quad] + [row_height(quad[0]) + 0.4 + WALL + WELL_SPACE + 0.2]))
@@ -447,8 +505,16 @@ def build():
     for index, rising in enumerate(risings):
         end = draw.channel(rising, tops[index], ring_rising if index == len(quad) - 1 else ())
 
-    # mirror and its cascodes in one NWell
+    # input stage NMOS row, with the source wells of XIPB and XIP
     y = snap(max(end, region[3] + PWELL_GAP) + WELL_SPACE + 0.1)
+    rising, top = draw.band(stage["nmos"], y)
+    for grp in stage["nmos"]["groups"]:
+        if grp["kind"] == "p":
+            draw.rect(NWELL, grp["x0"] - 0.7, y - 0.7, grp["x1"] + 0.7, top + 0.1)
+    end = draw.channel(rising, top)
+
+    # stage PMOS row, mirror and its cascodes in one NWell, 2 um above the source wells (NW.b1)
+    y = snap(max(end, top + 0.1 + 2.0) + WELL_SPACE + 0.1)
     bottom = y - WELL_SPACE - 0.08
     for band in mirror:
         rising, top = draw.band(band, y)

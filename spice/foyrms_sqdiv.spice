@@ -31,7 +31,7 @@ XOP PAIR ND VDD VDD sg13_hv_pmos w=20u l=2.5u ng=2 as=6.8e-12 ad=6.8e-12 ps=41.3
 * V2 stack, fed with Id + Ic by the turnaround
 XS2A V2 V2 S2M MID sg13_hv_nmos w=13.5u l=4.5u ng=2 as=4.59e-12 ad=4.59e-12 ps=28.36u pd=28.36u  $ matches M2, body on source
 XS2B S2M V2 MID MID sg13_hv_nmos w=13.5u l=4.5u ng=2 as=4.59e-12 ad=4.59e-12 ps=28.36u pd=28.36u
-XISOS2 MID VDD VSS isolbox l=8e-6 w=80e-6  $ isolated p-well of S2, area and perimeter as drawn
+XISOS2 MID VDD VSS isolbox l=10.710e-6 w=101.370e-6  $ isolated p-well of S2, area and perimeter as drawn
 XS1A MID MID S1M VSS sg13_hv_nmos w=13.5u l=4.5u ng=2 as=4.59e-12 ad=4.59e-12 ps=28.36u pd=28.36u  $ matches M1
 XS1B S1M MID VSS VSS sg13_hv_nmos w=13.5u l=4.5u ng=2 as=4.59e-12 ad=4.59e-12 ps=28.36u pd=28.36u
 
@@ -40,14 +40,14 @@ XM1A PAIR PAIR M1M VSS sg13_hv_nmos w=13.5u l=4.5u ng=2 as=4.59e-12 ad=4.59e-12 
 XM1B M1M PAIR VSS VSS sg13_hv_nmos w=13.5u l=4.5u ng=2 as=4.59e-12 ad=4.59e-12 ps=28.36u pd=28.36u
 XM2A PSUM V2 M2M PAIR sg13_hv_nmos w=13.5u l=4.5u ng=2 as=4.59e-12 ad=4.59e-12 ps=28.36u pd=28.36u  $ same as M1, body on source
 XM2B M2M V2 PAIR PAIR sg13_hv_nmos w=13.5u l=4.5u ng=2 as=4.59e-12 ad=4.59e-12 ps=28.36u pd=28.36u
-XISO2 PAIR VDD VSS isolbox l=15e-6 w=40e-6  $ isolated p-well of M2, area and perimeter as drawn
+XISO2 PAIR VDD VSS isolbox l=25.020e-6 w=27.320e-6  $ isolated p-well of M2, area and perimeter as drawn
 
 * copy of I1 into the sum
 XM3A M3D PAIR M3M VSS sg13_hv_nmos w=13.5u l=4.5u ng=2 as=4.59e-12 ad=4.59e-12 ps=28.36u pd=28.36u  $ same as M1
 XM3B M3M PAIR VSS VSS sg13_hv_nmos w=13.5u l=4.5u ng=2 as=4.59e-12 ad=4.59e-12 ps=28.36u pd=28.36u
 XM3CA PSUM V2 M3CM M3D sg13_hv_nmos w=13.5u l=4.5u ng=2 as=4.59e-12 ad=4.59e-12 ps=28.36u pd=28.36u  $ as M2 at I1, holds M3's drain where M1's is at Iin = 0
 XM3CB M3CM V2 M3D M3D sg13_hv_nmos w=13.5u l=4.5u ng=2 as=4.59e-12 ad=4.59e-12 ps=28.36u pd=28.36u
-XISO3C M3D VDD VSS isolbox l=8e-6 w=90e-6  $ isolated p-well of M3C, area and perimeter as drawn
+XISO3C M3D VDD VSS isolbox l=8.215e-6 w=134.185e-6  $ isolated p-well of M3C, area and perimeter as drawn
 
 * summing mirror, S = I1 + I2
 XP1 SUMS PSUM VDD VDD sg13_hv_pmos w=960u l=3u ng=96 as=3.264e-10 ad=3.264e-10 ps=1921.36u pd=1921.36u  $ W/L 320 keeps PSUM high at the 60 uA peak, L=3u for matching
