@@ -40,6 +40,11 @@ save @n.xdut.xgen.xpg.nsg13_hv_pmos[vds] @n.xdut.xgen.xpg.nsg13_hv_pmos[vdss]
 * M2 of the core (R7), and the sink at F below its cascode (R3)
 save @n.xdut.xcore.xm2a.nsg13_hv_nmos[vds] @n.xdut.xcore.xm2a.nsg13_hv_nmos[vdss]
 save @n.xdut.xcore.xqo.nsg13_hv_nmos[vds] @n.xdut.xcore.xqo.nsg13_hv_nmos[vdss]
+* the input stage's common gates and mirror outputs, each judged while it conducts
+save @n.xdut.xcore.xin.nsg13_hv_nmos[vds] @n.xdut.xcore.xin.nsg13_hv_nmos[vdss] @n.xdut.xcore.xin.nsg13_hv_nmos[ids]
+save @n.xdut.xcore.xip.nsg13_hv_pmos[vds] @n.xdut.xcore.xip.nsg13_hv_pmos[vdss] @n.xdut.xcore.xip.nsg13_hv_pmos[ids]
+save @n.xdut.xcore.xon.nsg13_hv_nmos[vds] @n.xdut.xcore.xon.nsg13_hv_nmos[vdss] @n.xdut.xcore.xon.nsg13_hv_nmos[ids]
+save @n.xdut.xcore.xop.nsg13_hv_pmos[vds] @n.xdut.xcore.xop.nsg13_hv_pmos[vdss] @n.xdut.xcore.xop.nsg13_hv_pmos[ids]
 tran 0.5u 4m 0 0.5u
 let m_p1c = abs(@n.xdut.xcore.xp1c.nsg13_hv_pmos[vds]) - abs(@n.xdut.xcore.xp1c.nsg13_hv_pmos[vdss])
 let m_p2c = abs(@n.xdut.xcore.xp2c.nsg13_hv_pmos[vds]) - abs(@n.xdut.xcore.xp2c.nsg13_hv_pmos[vdss])
@@ -56,8 +61,16 @@ let m_pg = abs(@n.xdut.xgen.xpg.nsg13_hv_pmos[vds]) - abs(@n.xdut.xgen.xpg.nsg13
 let m_m3c = abs(@n.xdut.xcore.xm3ca.nsg13_hv_nmos[vds]) - abs(@n.xdut.xcore.xm3ca.nsg13_hv_nmos[vdss])
 let m_m2 = abs(@n.xdut.xcore.xm2a.nsg13_hv_nmos[vds]) - abs(@n.xdut.xcore.xm2a.nsg13_hv_nmos[vdss])
 let m_qo = abs(@n.xdut.xcore.xqo.nsg13_hv_nmos[vds]) - abs(@n.xdut.xcore.xqo.nsg13_hv_nmos[vdss])
+let s_in = abs(@n.xdut.xcore.xin.nsg13_hv_nmos[vds]) - abs(@n.xdut.xcore.xin.nsg13_hv_nmos[vdss])
+let s_ip = abs(@n.xdut.xcore.xip.nsg13_hv_pmos[vds]) - abs(@n.xdut.xcore.xip.nsg13_hv_pmos[vdss])
+let s_on = abs(@n.xdut.xcore.xon.nsg13_hv_nmos[vds]) - abs(@n.xdut.xcore.xon.nsg13_hv_nmos[vdss])
+let s_op = abs(@n.xdut.xcore.xop.nsg13_hv_pmos[vds]) - abs(@n.xdut.xcore.xop.nsg13_hv_pmos[vdss])
+let c_in = abs(@n.xdut.xcore.xin.nsg13_hv_nmos[ids])
+let c_ip = abs(@n.xdut.xcore.xip.nsg13_hv_pmos[ids])
+let c_on = abs(@n.xdut.xcore.xon.nsg13_hv_nmos[ids])
+let c_op = abs(@n.xdut.xcore.xop.nsg13_hv_pmos[ids])
 let iout = -i(VOUT)
 let vf = v(CAVG)
-wrdata headroom.txt m_p1c m_p2c m_qc m_qc2 m_refc m_rmsc m_div2c m_divc m_qcc m_nbc m_m4 m_pg m_m3c m_m2 m_qo vf iout
+wrdata headroom.txt m_p1c m_p2c m_qc m_qc2 m_refc m_rmsc m_div2c m_divc m_qcc m_nbc m_m4 m_pg m_m3c m_m2 m_qo vf iout s_in c_in s_ip c_ip s_on c_on s_op c_op
 .endc
 .end

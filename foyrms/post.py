@@ -209,6 +209,12 @@ HEADROOM_COLUMNS = ("p1c", "p2c", "qc", "qc2", "refc", "rmsc", "div2c", "divc", 
 CREST_ONLY = ("qc2",)
 
 
+# The input stage is class AB, so each of these devices carries no current for half of each cycle.
+# Its margin is taken while it carries at least STAGE_CURRENT, and it is printed beside the row.
+STAGE_COLUMNS = ("in", "ip", "on", "op")
+STAGE_CURRENT = 1e-6
+
+
 def margin_devices(crest):
     return [name for name in HEADROOM_COLUMNS[:-2] if crest or name not in CREST_ONLY]
 
@@ -217,8 +223,9 @@ def headroom(folder, crest=None):
     """Least VDS - VDSAT over the last ten whole periods: every cascode and the V2 source, then M2 and the F sink."""
     if crest is None:
         crest = float(os.environ.get("SIGNOFF_CREST", "0")) > 0.5
-    time, columns = measure.read_columns(folder / "headroom.txt", len(HEADROOM_COLUMNS) + 2)
-    margins, node_f, output = columns[:-2], columns[-2], columns[-1]
+    time, columns = measure.read_columns(folder / "headroom.txt", len(HEADROOM_COLUMNS) + 2 + 2 * len(STAGE_COLUMNS))
+    count = len(HEADROOM_COLUMNS)
+    margins, node_f, output, stage = columns[:count], columns[count], columns[count + 1], columns[count + 2:]
     stop = time[-1]
     window = time >= stop - 10 * PERIOD
     least = {name: float(values[window].min()) for name, values in zip(HEADROOM_COLUMNS, margins)}
@@ -228,6 +235,14 @@ def headroom(folder, crest=None):
     print(f"m2_margin_mv = {least['m2'] * 1e3:.4g}")
     print(f"fsink_margin_mv = {min(least['qc'], least['qo']) * 1e3:.4g}")
     print(f"f_min_v = {float(node_f[window].min()):.4g}")
+    stage_least = []
+    for name, margin, current in zip(STAGE_COLUMNS, stage[0::2], stage[1::2]):
+        conducting = window & (current >= STAGE_CURRENT)
+        if not conducting.any():
+            raise measure.MeasurementError(f"input stage device {name} never carries {STAGE_CURRENT * 1e6:g} uA")
+        stage_least.append(float(margin[conducting].min()))
+        print(f"stage_margin_{name}_mv = {stage_least[-1] * 1e3:.4g}")
+    print(f"stage_margin_mv = {min(stage_least) * 1e3:.4g}")
     print(f"irms_ua = {measure.window_mean(time, output, stop - 10 * PERIOD, stop) * 1e6:.5g}")
 
 

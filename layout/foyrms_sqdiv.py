@@ -16,7 +16,7 @@ CELL = "foyrms_sqdiv"
 # Sizes: finger width and length (um), fingers in a unit, units in a device.
 # The schematic's w is their product and its ng is fingers times units.
 SIZES = {
-    "SEGMENT": (6.75, 4.5, 2, 1),  # each half of M1, M2, S1, S2, M3, M3C
+    "SEGMENT": (5.25, 3.5, 2, 1),  # each half of M1, M2, S1, S2, M3, M3C
     "XP": (10.0, 3.0, 2, 48),      # XP1, XP2
     "XPC": (10.0, 2.0, 2, 8),      # XP1C, XP2C
     "XQCC": (8.0, 2.0, 22, 1),
@@ -25,7 +25,7 @@ SIZES = {
     "XQC": (8.0, 2.0, 2, 1),
     "XIN": (10.0, 1.0, 2, 1),      # XIN, XINB
     "XIP": (10.0, 1.0, 4, 1),      # XIP, XIPB
-    "XIGP": (20.0, 1.0, 2, 1),
+    "XIGP": (10.0, 1.0, 4, 1),
     "XIQ": (10.0, 2.0, 5, 1),
     "XSGN": (1.0, 2.0, 1, 1),
     "XAN": (10.0, 5.0, 2, 1),      # XAN, XON

@@ -1,10 +1,12 @@
 * FoyRMS squarer/divider core
 .subckt foyrms_sqdiv VDD VSS IIN V2 IDIV2 F NCAS PCAS PSUM QG QG2 PBIAS OFF
 
-* Every constant-sum device is two 13.5u/4.5u segments in series (W/L 1.5, 122 um2). The drain
+* Every constant-sum device is two 10.5u/3.5u segments in series (W/L 1.5, 74 um2). The drain
 * segment takes almost all of VDS, so the composite sees half the drain sensitivity of one
 * segment: M2 and the stack's S2 see different drains and have no room for a cascode. The
-* segments are 4.5 um long so that the pair's node PAIR keeps its pole above 6 MHz.
+* length is a trade between the pole of the pair's node PAIR and the mismatch: against 4.5 um
+* segments, 3.5 um took a 1 MHz sine at 4 uA rms from -4.8% to -4.3% at slow_cold and the
+* mismatch sigma at 20 uA rms from 1.05% to 1.14% (schematic, 30 seeds).
 
 * input stage
 * A complementary common-gate stage holds the pin IIN at a low impedance and hands its current to
@@ -14,7 +16,7 @@
 XIQ VGN PBIAS VDD VDD sg13_hv_pmos w=50u l=2u ng=5 as=1.7e-11 ad=1.7e-11 ps=101.36u pd=101.36u  $ Iq from the PBIAS line, 5 uA
 XINB VGN VGN RS VSS sg13_hv_nmos w=20u l=1u ng=2 as=6.8e-12 ad=6.8e-12 ps=41.36u pd=41.36u  $ replica of XIN
 XIPB VGP VGP RS RS sg13_hv_pmos w=40u l=1u ng=4 as=1.36e-11 ad=1.36e-11 ps=81.36u pd=81.36u  $ replica of XIP
-XIGP VGP VGP VSS VSS sg13_hv_nmos w=40u l=1u ng=2 as=1.36e-11 ad=1.36e-11 ps=81.36u pd=81.36u  $ lifts VGP by one wide VGS, so XIP stays out of triode above PD
+XIGP VGP VGP VSS VSS sg13_hv_nmos w=40u l=1u ng=4 as=1.36e-11 ad=1.36e-11 ps=81.36u pd=81.36u  $ lifts VGP by one wide VGS, so XIP stays out of triode above PD
 XIN ND VGN IIN VSS sg13_hv_nmos w=20u l=1u ng=2 as=6.8e-12 ad=6.8e-12 ps=41.36u pd=41.36u  $ wide and short: moderate inversion at Iq, small capacitance on IIN
 XIP PD VGP IIN IIN sg13_hv_pmos w=40u l=1u ng=4 as=1.36e-11 ad=1.36e-11 ps=81.36u pd=81.36u  $ well on IIN, as XIPB's on RS
 XSGN VGN OFF VSS VSS sg13_hv_nmos w=1u l=2u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68u pd=2.68u  $ holds XIN off in power-down, leaks far below a nanoampere
@@ -29,25 +31,25 @@ XBP ND ND VDD VDD sg13_hv_pmos w=20u l=2.5u ng=2 as=6.8e-12 ad=6.8e-12 ps=41.36u
 XOP PAIR ND VDD VDD sg13_hv_pmos w=20u l=2.5u ng=2 as=6.8e-12 ad=6.8e-12 ps=41.36u pd=41.36u
 
 * V2 stack, fed with Id + Ic by the turnaround
-XS2A V2 V2 S2M MID sg13_hv_nmos w=13.5u l=4.5u ng=2 as=4.59e-12 ad=4.59e-12 ps=28.36u pd=28.36u  $ matches M2, body on source
-XS2B S2M V2 MID MID sg13_hv_nmos w=13.5u l=4.5u ng=2 as=4.59e-12 ad=4.59e-12 ps=28.36u pd=28.36u
-XISOS2 MID VDD VSS isolbox l=10.710e-6 w=101.370e-6  $ isolated p-well of S2, area and perimeter as drawn
-XS1A MID MID S1M VSS sg13_hv_nmos w=13.5u l=4.5u ng=2 as=4.59e-12 ad=4.59e-12 ps=28.36u pd=28.36u  $ matches M1
-XS1B S1M MID VSS VSS sg13_hv_nmos w=13.5u l=4.5u ng=2 as=4.59e-12 ad=4.59e-12 ps=28.36u pd=28.36u
+XS2A V2 V2 S2M MID sg13_hv_nmos w=10.5u l=3.5u ng=2 as=3.57e-12 ad=3.57e-12 ps=22.36u pd=22.36u  $ matches M2, body on source
+XS2B S2M V2 MID MID sg13_hv_nmos w=10.5u l=3.5u ng=2 as=3.57e-12 ad=3.57e-12 ps=22.36u pd=22.36u
+XISOS2 MID VDD VSS isolbox l=9.779e-6 w=88.301e-6  $ isolated p-well of S2, area and perimeter as drawn
+XS1A MID MID S1M VSS sg13_hv_nmos w=10.5u l=3.5u ng=2 as=3.57e-12 ad=3.57e-12 ps=22.36u pd=22.36u  $ matches M1
+XS1B S1M MID VSS VSS sg13_hv_nmos w=10.5u l=3.5u ng=2 as=3.57e-12 ad=3.57e-12 ps=22.36u pd=22.36u
 
 * constant-sum pair
-XM1A PAIR PAIR M1M VSS sg13_hv_nmos w=13.5u l=4.5u ng=2 as=4.59e-12 ad=4.59e-12 ps=28.36u pd=28.36u  $ largest Vov with V2 <= 2.35 V at slow_cold
-XM1B M1M PAIR VSS VSS sg13_hv_nmos w=13.5u l=4.5u ng=2 as=4.59e-12 ad=4.59e-12 ps=28.36u pd=28.36u
-XM2A PSUM V2 M2M PAIR sg13_hv_nmos w=13.5u l=4.5u ng=2 as=4.59e-12 ad=4.59e-12 ps=28.36u pd=28.36u  $ same as M1, body on source
-XM2B M2M V2 PAIR PAIR sg13_hv_nmos w=13.5u l=4.5u ng=2 as=4.59e-12 ad=4.59e-12 ps=28.36u pd=28.36u
-XISO2 PAIR VDD VSS isolbox l=25.020e-6 w=27.320e-6  $ isolated p-well of M2, area and perimeter as drawn
+XM1A PAIR PAIR M1M VSS sg13_hv_nmos w=10.5u l=3.5u ng=2 as=3.57e-12 ad=3.57e-12 ps=22.36u pd=22.36u  $ largest Vov with V2 <= 2.35 V at slow_cold
+XM1B M1M PAIR VSS VSS sg13_hv_nmos w=10.5u l=3.5u ng=2 as=3.57e-12 ad=3.57e-12 ps=22.36u pd=22.36u
+XM2A PSUM V2 M2M PAIR sg13_hv_nmos w=10.5u l=3.5u ng=2 as=3.57e-12 ad=3.57e-12 ps=22.36u pd=22.36u  $ same as M1, body on source
+XM2B M2M V2 PAIR PAIR sg13_hv_nmos w=10.5u l=3.5u ng=2 as=3.57e-12 ad=3.57e-12 ps=22.36u pd=22.36u
+XISO2 PAIR VDD VSS isolbox l=22.020e-6 w=23.320e-6  $ isolated p-well of M2, area and perimeter as drawn
 
 * copy of I1 into the sum
-XM3A M3D PAIR M3M VSS sg13_hv_nmos w=13.5u l=4.5u ng=2 as=4.59e-12 ad=4.59e-12 ps=28.36u pd=28.36u  $ same as M1
-XM3B M3M PAIR VSS VSS sg13_hv_nmos w=13.5u l=4.5u ng=2 as=4.59e-12 ad=4.59e-12 ps=28.36u pd=28.36u
-XM3CA PSUM V2 M3CM M3D sg13_hv_nmos w=13.5u l=4.5u ng=2 as=4.59e-12 ad=4.59e-12 ps=28.36u pd=28.36u  $ as M2 at I1, holds M3's drain where M1's is at Iin = 0
-XM3CB M3CM V2 M3D M3D sg13_hv_nmos w=13.5u l=4.5u ng=2 as=4.59e-12 ad=4.59e-12 ps=28.36u pd=28.36u
-XISO3C M3D VDD VSS isolbox l=8.215e-6 w=134.185e-6  $ isolated p-well of M3C, area and perimeter as drawn
+XM3A M3D PAIR M3M VSS sg13_hv_nmos w=10.5u l=3.5u ng=2 as=3.57e-12 ad=3.57e-12 ps=22.36u pd=22.36u  $ same as M1
+XM3B M3M PAIR VSS VSS sg13_hv_nmos w=10.5u l=3.5u ng=2 as=3.57e-12 ad=3.57e-12 ps=22.36u pd=22.36u
+XM3CA PSUM V2 M3CM M3D sg13_hv_nmos w=10.5u l=3.5u ng=2 as=3.57e-12 ad=3.57e-12 ps=22.36u pd=22.36u  $ as M2 at I1, holds M3's drain where M1's is at Iin = 0
+XM3CB M3CM V2 M3D M3D sg13_hv_nmos w=10.5u l=3.5u ng=2 as=3.57e-12 ad=3.57e-12 ps=22.36u pd=22.36u
+XISO3C M3D VDD VSS isolbox l=7.495e-6 w=117.905e-6  $ isolated p-well of M3C, area and perimeter as drawn
 
 * summing mirror, S = I1 + I2
 XP1 SUMS PSUM VDD VDD sg13_hv_pmos w=960u l=3u ng=96 as=3.264e-10 ad=3.264e-10 ps=1921.36u pd=1921.36u  $ W/L 320 keeps PSUM high at the 60 uA peak, L=3u for matching

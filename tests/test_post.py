@@ -121,11 +121,17 @@ def test_startup_unsettled_record_fails(tmp_path):
         post.startup(tmp_path)
 
 
-def write_headroom(folder, margins):
-    """Ten periods of constant margins (V) in the headroom bench's column order, then V(F) and the output."""
+def write_headroom(folder, margins, stage=None):
+    """Ten periods of constant margins (V) in the headroom bench's column order, V(F), the output, and the
+    input stage's margin and current pairs (by default 0.4 V at 10 uA)."""
     time = np.linspace(0.0, 2e-3, 2001)
     columns = [np.full_like(time, margins.get(name, 0.5)) for name in post.HEADROOM_COLUMNS]
-    write_wrdata(folder / "headroom.txt", time, *columns, np.full_like(time, 1.0), np.full_like(time, 40e-6))
+    pairs = []
+    for name in post.STAGE_COLUMNS:
+        margin, current = (stage or {}).get(name, (np.full_like(time, 0.4), np.full_like(time, 10e-6)))
+        pairs += [margin, current]
+    write_wrdata(folder / "headroom.txt", time, *columns, np.full_like(time, 1.0), np.full_like(time, 40e-6), *pairs)
+    return time
 
 
 @pytest.mark.parametrize("low, high", [("m3c", "pg"), ("pg", "m3c")])
@@ -144,6 +150,28 @@ def test_headroom_counts_the_crest_cascode_in_crest_mode_only(tmp_path, capsys):
     assert figures(capsys.readouterr().out)["margin_mv"] == pytest.approx(160.0)
     post.headroom(tmp_path, crest=True)
     assert figures(capsys.readouterr().out)["margin_mv"] == pytest.approx(30.0)
+
+
+def test_headroom_judges_the_stage_only_while_it_conducts(tmp_path, capsys):
+    time = np.linspace(0.0, 2e-3, 2001)
+    # one half of every period conducts with 0.2 V of margin, the other is off with -0.3 V
+    conducting = np.sin(2 * math.pi * time / post.PERIOD) > 0
+    margin = np.where(conducting, 0.2, -0.3)
+    current = np.where(conducting, 20e-6, 1e-9)
+    write_headroom(tmp_path, {"m3c": 0.16}, {"ip": (margin, current)})
+    post.headroom(tmp_path, crest=False)
+    values = figures(capsys.readouterr().out)
+    assert values["stage_margin_ip_mv"] == pytest.approx(200.0)
+    assert values["stage_margin_mv"] == pytest.approx(200.0)
+    # the stage is printed beside the row and never sets it
+    assert values["margin_mv"] == pytest.approx(160.0)
+
+
+def test_headroom_stage_device_that_never_conducts_fails(tmp_path):
+    time = np.linspace(0.0, 2e-3, 2001)
+    write_headroom(tmp_path, {}, {"on": (np.full_like(time, 0.3), np.full_like(time, 1e-9))})
+    with pytest.raises(measure.MeasurementError, match="never carries"):
+        post.headroom(tmp_path, crest=False)
 
 
 def test_headroom_short_record_fails(tmp_path):
