@@ -8,7 +8,7 @@ VENV := build/venv
 PACKAGES := pytest numpy gdstk
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all test sim signoff loop mismatch mismatch-crest mismatch-split forced-drains crossings ci clean layout layout-png extract lvs-standin kit-rules model datasheet venv
+.PHONY: all test sim signoff loop bandwidth mismatch mismatch-crest mismatch-split forced-drains crossings ci clean layout layout-png extract lvs-standin kit-rules model datasheet venv
 
 all: test signoff
 
@@ -29,6 +29,10 @@ sim: venv
 # the loop at typical, 20 uA rms, on the drawn core
 loop: venv model extract
 	signoff sim $(CONFIG) loop_sine --corner typical --at irms=20u --samples 0
+
+# loop_fast from 10 kHz to 2 MHz at 4, 20 and 40 uA rms, typical, into doc/bandwidth.md (about an hour on 2 cores, outside CI)
+bandwidth: venv model extract
+	python3 benches/bandwidth.py
 
 # 300 mismatch seeds at 20 uA rms, typical: too long for CI, its result is in the design failures
 mismatch: venv

@@ -231,6 +231,45 @@ def headroom(folder, crest=None):
     print(f"irms_ua = {measure.window_mean(time, output, stop - 10 * PERIOD, stop) * 1e6:.5g}")
 
 
+# The fast loop is judged on the last 100 us, in whole periods of the input, and the 100 us before
+# must agree with it to within 0.5%, or the run ended before the loop settled. Note that with the deck's
+# step of a fiftieth of a period, the applied sine's RMS, taken as piecewise linear between the samples,
+# reads about 0.12% low, which lifts the error by about 0.1 points.
+FAST_FREQUENCY = 1e6
+FAST_WINDOW = 100e-6
+FAST_SETTLE_FRACTION = 0.005
+
+
+def fast_frequency():
+    """The input frequency that the row sets through freq, else the deck's own."""
+    text = os.environ.get("SIGNOFF_FREQ")
+    if text is None:
+        return FAST_FREQUENCY
+    frequency = measure._spice_number(text)
+    if frequency <= 0:
+        raise measure.MeasurementError(f"SIGNOFF_FREQ={text!r} is not a frequency")
+    return frequency
+
+
+def loop_fast(folder, frequency=None):
+    frequency = frequency or fast_frequency()
+    period = 1 / frequency
+    periods = max(1, round(FAST_WINDOW / period))
+    time, (stimulus, pin, output) = measure.read_columns(folder / "loop_fast.txt", 3)
+    last = measure.period_average(time, output, period, time[-1], periods)
+    before = measure.period_average(time, output, period, time[-1] - periods * period, periods)
+    if abs(last - before) > FAST_SETTLE_FRACTION * abs(last):
+        raise measure.MeasurementError(
+            f"output not settled: {before * 1e6:.5g} uA then {last * 1e6:.5g} uA over the last two "
+            f"{periods * period * 1e6:.4g} us windows, more than {FAST_SETTLE_FRACTION:.1%} apart")
+    error, average, reference = settled_rms_error(time, stimulus, output, periods, period)
+    window = (time[-1] - periods * period, time[-1])
+    print(f"irms_in_ua = {reference * 1e6:.5g}")
+    print(f"irms_pin_ua = {measure.window_rms(time, pin, *window) * 1e6:.5g}")
+    print(f"irms_out_ua = {average * 1e6:.5g}")
+    print(f"error_pct = {error:.4g}")
+
+
 def active(folder):
     time, (supply,) = measure.read_columns(folder / "active.txt", 1)
     current = measure.period_average(time, supply, PERIOD, time[-1], periods=10)
@@ -292,6 +331,7 @@ BENCHES = {
     "cavg_sine": cavg_sine,
     "cavg_wake": cavg_wake,
     "cavg_startup": cavg_startup,
+    "loop_fast": loop_fast,
     "sqdiv_dc": sqdiv_dc,
     "lpf": lpf,
     "wake": wake,

@@ -205,3 +205,76 @@ def test_cavg_wake_time_from_enable(tmp_path, capsys):
 def test_cavg_wake_missing_record_fails(tmp_path):
     with pytest.raises(measure.MeasurementError, match="no such file"):
         post.cavg_wake(tmp_path)
+
+
+def write_fast_record(folder, frequency, gain, stop=300e-6, ripple=0.1, settling=None):
+    """A loop_fast record, 200 points a period: the pin takes 80% of the applied current, 30 degrees late."""
+    time = np.linspace(0.0, stop, int(round(200 * stop * frequency)) + 1)
+    phase = 2 * math.pi * frequency * time
+    stimulus = 20e-6 * math.sqrt(2) * np.sin(phase)
+    pin = 0.8 * 20e-6 * math.sqrt(2) * np.sin(phase - math.pi / 6)
+    output = gain * 20e-6 * (1 + ripple * np.cos(2 * phase + 0.4))
+    if settling:
+        output *= 1 - np.exp(-time / settling)
+    write_wrdata(folder / "loop_fast.txt", time, stimulus, pin, output)
+
+
+@pytest.mark.parametrize("gain", [0.96, 1.03])
+def test_loop_fast_error_is_signed_against_stimulus_rms(tmp_path, capsys, monkeypatch, gain):
+    monkeypatch.delenv("SIGNOFF_FREQ", raising=False)
+    write_fast_record(tmp_path, 1e6, gain)
+    post.loop_fast(tmp_path)
+    values = figures(capsys.readouterr().out)
+    assert values["error_pct"] == pytest.approx(100 * (gain - 1), abs=0.01)
+    assert values["irms_in_ua"] == pytest.approx(20.0, rel=1e-3)
+    assert values["irms_pin_ua"] == pytest.approx(16.0, rel=1e-3)
+    assert values["irms_out_ua"] == pytest.approx(20.0 * gain, rel=1e-4)
+
+
+def test_loop_fast_takes_the_period_from_the_row(tmp_path, capsys, monkeypatch):
+    # at 3.3 kHz the window is one period of 303 us, and the deck's 1 MHz would judge 100 us of it
+    write_fast_record(tmp_path, 3.3e3, 1.03, stop=1e-3, ripple=0.3)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_FREQ", "3.3k")
+    assert post.main(["post", "loop_fast"]) == 0
+    assert figures(capsys.readouterr().out)["error_pct"] == pytest.approx(3.0, abs=0.01)
+    # the ripple does not average out over 100 us windows, so the two windows disagree
+    with pytest.raises(measure.MeasurementError, match="not settled"):
+        post.loop_fast(tmp_path, frequency=1e6)
+
+
+def test_loop_fast_unsettled_record_fails(tmp_path):
+    # still rising by about 0.7% between the last two 100 us windows
+    write_fast_record(tmp_path, 1e6, 1.0, settling=60e-6)
+    with pytest.raises(measure.MeasurementError, match="not settled"):
+        post.loop_fast(tmp_path, frequency=1e6)
+
+
+def test_loop_fast_missing_record_fails(tmp_path):
+    with pytest.raises(measure.MeasurementError, match="no such file"):
+        post.loop_fast(tmp_path, frequency=1e6)
+
+
+def test_loop_fast_garbled_record_fails(tmp_path):
+    write_fast_record(tmp_path, 1e6, 1.0)
+    path = tmp_path / "loop_fast.txt"
+    lines = path.read_text().splitlines()
+    lines[5000] = lines[5000].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(measure.MeasurementError, match="not a number"):
+        post.loop_fast(tmp_path, frequency=1e6)
+
+
+def test_loop_fast_record_of_two_vectors_fails(tmp_path):
+    time = np.linspace(0.0, 300e-6, 15001)
+    write_wrdata(tmp_path / "loop_fast.txt", time, time, time)
+    with pytest.raises(measure.MeasurementError, match="columns"):
+        post.loop_fast(tmp_path, frequency=1e6)
+
+
+def test_loop_fast_garbled_frequency_fails(tmp_path, monkeypatch, capsys):
+    write_fast_record(tmp_path, 1e6, 1.0)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_FREQ", "fast")
+    assert post.main(["post", "loop_fast"]) == 1
+    assert "not a SPICE number" in capsys.readouterr().err
