@@ -18,6 +18,7 @@ BLOCK_DECKS = {
     "filter": ROOT / "benches/lpf.sp",
     "powerdown": ROOT / "benches/powerdown.sp",
     "gate": ROOT / "benches/model_gate.sp",
+    "input": ROOT / "benches/model_input.sp",
 }
 
 # Design ratios that the fit leaves alone: with the 1:11 remainder copy judged at the loop's scale
@@ -43,6 +44,23 @@ CREST_UNITS = 40
 # The input pin is judged as a line over the span that the loop's sine uses, three divisors each way.
 PIN_SPAN = 3
 
+# benches/model_input.sp: the sensed converter's source of benches/ports.inc, the DC inputs of the AC
+# runs in divisors, and the sines of the loop's amplitude, judged over their last four periods
+SOURCE_RESISTANCE = 20e6
+SOURCE_CAPACITANCE = 2e-12
+INPUT_POINTS = (-1, 0, 1)
+INPUT_BAND = 2e6
+SINE_SWING = 2.83
+SINE_MEGAHERTZ = (1, 2)
+SINE_PERIODS = 4
+
+# The AC runs start from an operating point, which this core can find off its DC transfer, so
+# each one is held against the pin voltage of the ramps at the same input.
+PIN_TOLERANCE = 0.02
+
+# The model's pole on the squarer's input when the sines show none below the band
+NO_POLE = 1e9
+
 # The powerdown bench's input steps, each read over the last 0.1 ms before its end
 POWERDOWN_STEPS = ((300e-6, 0.0), (600e-6, 20e-6), (900e-6, -20e-6))
 POWERDOWN_WINDOW = 100e-6
@@ -51,6 +69,10 @@ POWERDOWN_WINDOW = 100e-6
 CLIP_WEIGHT = 0.25
 
 LEAF_CELL = re.compile(r"spice/foyrms_\w+\.spice")
+
+
+# law's parameters in its order, as fit_squarer returns them
+SQUARER_KEYS = ("zero", "gain", "kneep", "kneen", "ceilp", "ceiln", "sharpp", "sharpn")
 
 
 class SimulationError(Exception):
@@ -215,6 +237,122 @@ def fit_pin(iin, pin, divisor):
     if rin <= 0:
         raise measure.MeasurementError(f"pin voltage at {divisor * 1e6:g} uA does not rise with the input")
     return {"vin": vin, "rin": rin}
+
+
+def input_ac(path):
+    """Frequency, the pin's complex voltage and current, and its DC voltage, from one AC run of model_input."""
+    frequency, columns = measure.read_columns(path, 7)
+    if frequency.max() < INPUT_BAND or frequency.min() <= 0:
+        raise measure.MeasurementError(f"{path}: the AC run does not reach {INPUT_BAND / 1e6:g} MHz")
+    voltage = columns[0] + 1j * columns[1]
+    current = columns[2] + 1j * columns[3]
+    return frequency, voltage, current, float(columns[6][0])
+
+
+def pin_capacitance(frequency, voltage, current):
+    """The pin's capacitance, the least-squares slope of its admittance's imaginary part over the band."""
+    band = frequency <= INPUT_BAND
+    omega = 2 * math.pi * frequency[band]
+    admittance = current[band] / voltage[band]
+    capacitance = float(np.sum(omega * admittance.imag) / np.sum(omega * omega))
+    if not capacitance > 0:
+        raise measure.MeasurementError("the pin's admittance does not rise with frequency")
+    return capacitance
+
+
+def fit_pin_capacitance(folder, divisor_ua, iin, pin):
+    """Mean pin capacitance over the AC runs at one divisor, each run's operating point held against the ramps."""
+    order = np.argsort(iin)
+    capacitances = []
+    for point in INPUT_POINTS:
+        frequency, voltage, current, dc = input_ac(folder / f"model_input_{divisor_ua}u_{point}.txt")
+        expected = float(np.interp(point * divisor_ua * 1e-6, iin[order], pin[order]))
+        if abs(dc - expected) > PIN_TOLERANCE:
+            raise measure.MeasurementError(
+                f"model_input at {divisor_ua} uA, {point} divisor: pin at {dc:.4f} V, {expected:.4f} V on the ramps")
+        capacitances.append(pin_capacitance(frequency, voltage, current))
+    return float(np.mean(capacitances))
+
+
+def sine_mean(path, frequency):
+    """Applied peak and loop-scale mean quotient over the last periods of one sine run of model_input."""
+    time, (applied, drawn) = measure.read_columns(path, 2)
+    start = time[-1] - SINE_PERIODS / frequency
+    peak = math.sqrt(2) * measure.window_rms(time, applied, start, time[-1])
+    return peak, post.LOOP_SCALE * measure.window_mean(time, drawn, start, time[-1])
+
+
+def sine_average(iin, quotient, peak, steps=720):
+    """Mean over a sine of the given peak of a transfer known at points."""
+    order = np.argsort(iin)
+    wave = peak * np.sin(2 * math.pi * np.arange(steps) / steps)
+    return float(np.mean(np.interp(wave, iin[order], quotient[order])))
+
+
+def pin_share(frequency, rin, cin):
+    """The model's share of the applied current that reaches the squarer, before the input pole.
+
+    The source of the sensed converter divides the current against the pin, and the pin's
+    capacitance takes its part of the rest.
+    """
+    omega = 2 * math.pi * np.asarray(frequency, dtype=float)
+    source = SOURCE_RESISTANCE / (1 + 1j * omega * SOURCE_RESISTANCE * SOURCE_CAPACITANCE)
+    pin = rin / (1 + 1j * omega * rin * cin)
+    return np.abs(source / (source + pin) / (1 + 1j * omega * rin * cin))
+
+
+def squarer_gain(squarer, idc, peak, ratio, reference):
+    """Gain on the squarer's input that moves the model's mean over a sine by `ratio` from `reference`."""
+    theta = 2 * math.pi * np.arange(720) / 720
+
+    def mean(gain):
+        return float(np.mean(law(peak * gain * np.sin(theta), idc, *squarer)))
+
+    target = ratio * mean(reference)
+    low, high = 0.0, 2 * reference
+    if not mean(low) < target < mean(high):
+        raise measure.MeasurementError(f"a sine's mean of {ratio:.3g} times its DC value is out of the law's reach")
+    for _ in range(60):
+        middle = 0.5 * (low + high)
+        if mean(middle) < target:
+            low = middle
+        else:
+            high = middle
+    return 0.5 * (low + high)
+
+
+def fit_input_pole(frequency, share):
+    """One pole through the input path's share at each frequency; NO_POLE when the share does not fall."""
+    frequency = np.asarray(frequency, dtype=float)
+    share = np.asarray(share, dtype=float)
+    if np.any(share <= 0.05) or np.any(~np.isfinite(share)):
+        raise measure.MeasurementError(f"input path's share {share} is not a low-pass")
+
+    def error(pole):
+        return float(np.sum((1 / np.sqrt(1 + (frequency / pole) ** 2) - share) ** 2))
+
+    poles = np.geomspace(0.1 * frequency.min(), NO_POLE, 2001)
+    return float(poles[int(np.argmin([error(pole) for pole in poles]))])
+
+
+def fit_input(folder, divisor_ua, squarer, idc, rin, cin, iin, quotient):
+    """The input pole at one divisor from the sine runs, against the ramps' transfer over the same sine.
+
+    The ramps give the mean at DC. The model's squarer gain that moves its own mean as far as the
+    transistors' moved is split into the pin's share and the input pole.
+    """
+    frequencies, shares = [], []
+    dc_share = float(pin_share(0.0, rin, cin))
+    for megahertz in SINE_MEGAHERTZ:
+        frequency = megahertz * 1e6
+        peak, mean = sine_mean(folder / f"model_input_{divisor_ua}u_{megahertz}mhz.txt", frequency)
+        if abs(peak / (SINE_SWING * divisor_ua * 1e-6) - 1) > 0.01:
+            raise measure.MeasurementError(f"model_input at {divisor_ua} uA, {megahertz} MHz: peak {peak:.4g} A")
+        ratio = mean / sine_average(iin, quotient, peak * dc_share)
+        gain = squarer_gain(squarer, idc, peak, ratio, dc_share)
+        frequencies.append(frequency)
+        shares.append(gain / float(pin_share(frequency, rin, cin)))
+    return fit_input_pole(frequencies, shares)
 
 
 def fit_line(x, y):
@@ -416,8 +554,13 @@ def parameters(folder):
         path = folder / f"sqdiv_dc_{divisor_ua}u.txt"
         iin, quotient, divisor = squarer_points(path, divisor_ua * 1e-6)
         fitted = fit_squarer(iin, quotient, divisor, found["ic"])
+        ramp, pin = pin_points(path)
+        fitted.update(fit_pin(ramp, pin, divisor))
+        fitted["cin"] = fit_pin_capacitance(folder, divisor_ua, ramp, pin)
+        squarer = [fitted[key] for key in SQUARER_KEYS]
+        fitted["fin"] = fit_input(folder, divisor_ua, squarer, divisor + found["ic"], fitted["rin"], fitted["cin"],
+                                  iin, quotient)
         fitted["zero"] = core_zero(fitted["zero"], divisor, mirror)
-        fitted.update(fit_pin(*pin_points(path), divisor))
         found[f"div{index}"] = divisor
         for key, value in fitted.items():
             found[f"{key}{index}"] = value

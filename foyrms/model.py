@@ -3,6 +3,7 @@
 import os
 import re
 import sys
+from typing import NamedTuple
 
 from foyrms import extract, measure, post
 
@@ -23,12 +24,32 @@ FREQUENCY = 10e3
 EDGE = 100e-9
 SETTLE_PERIODS = 10
 
-# model_check: 10 kHz at every corner, and 1 kHz at typical, where the divisor ripples most
+# model_check: 10 kHz at every corner, and at typical 1 kHz, where the divisor ripples most, and
+# 1 MHz, where the input pin's capacitance and the input path's pole take their share
 CHECK_UA = (4, 20, 40)
 SLOW_UA = 20
 SLOW_FREQUENCY = 1e3
 SLOW_STOP = 8e-3
 SLOW_PERIODS = 5
+FAST_UA = 20
+FAST_FREQUENCY = 1e6
+FAST_STOP = 1.5e-3
+FAST_STEP = 20e-9
+FAST_PERIODS = 100
+
+# Only the last periods of the 1 MHz runs are written, so the transistor run keeps 6000 points
+# a vector rather than 75000.
+FAST_RECORD = 120e-6
+
+
+class CheckPoint(NamedTuple):
+    name: str
+    level: float
+    frequency: float = FREQUENCY
+    stop: float | None = None
+    periods: int = SETTLE_PERIODS
+    step: float | None = None
+    start: float = 0.0
 
 
 def substitute(pattern, replacement, text, what):
@@ -82,12 +103,13 @@ def pulse_train(rms, crest, frequency=FREQUENCY, edge=EDGE):
     return f"pulse(0 {peak:.6g} 0 {edge:.6g} {edge:.6g} {width - edge:.6g} {period:.6g})"
 
 
-def compare(folder, header, netlist, model, name, irms, frequency=FREQUENCY, stop=None, periods=SETTLE_PERIODS):
+def compare(folder, header, netlist, model, name, irms, frequency=FREQUENCY, stop=None, periods=SETTLE_PERIODS,
+            step=None, start=0.0):
     """Transistor and model loops on the same testbench: (input RMS, transistor output, model output)."""
     stimulus = None if frequency == FREQUENCY else f"sin(0 {{irms*sqrt(2)}} {frequency:.6g} 0 0 0)"
     outputs = []
     for label, card in (("transistors", None), ("model", model)):
-        text = loop_deck(header, netlist, irms, model=card, stimulus=stimulus, stop=stop)
+        text = loop_deck(header, netlist, irms, model=card, stimulus=stimulus, stop=stop, step=step, start=start)
         _, output, reference = loop_error(run_loop(folder, f"loop_{label}_{name}", text), 1 / frequency, periods)
         outputs.append(output)
     return reference, *outputs
@@ -114,11 +136,13 @@ def corner():
 
 
 def check_points(corner_name):
-    """(name, level, frequency, stop, periods) of every model_check point at a corner."""
-    points = [(f"{level}u", level * 1e-6, FREQUENCY, None, SETTLE_PERIODS) for level in CHECK_UA]
+    """Every model_check point at a corner."""
+    points = [CheckPoint(f"{level}u", level * 1e-6) for level in CHECK_UA]
     if corner_name == "typical":
-        points.append((f"{SLOW_UA}u_{SLOW_FREQUENCY / 1e3:g}khz", SLOW_UA * 1e-6, SLOW_FREQUENCY, SLOW_STOP,
-                       SLOW_PERIODS))
+        points.append(CheckPoint(f"{SLOW_UA}u_{SLOW_FREQUENCY / 1e3:g}khz", SLOW_UA * 1e-6, SLOW_FREQUENCY,
+                                 SLOW_STOP, SLOW_PERIODS))
+        points.append(CheckPoint(f"{FAST_UA}u_{FAST_FREQUENCY / 1e6:g}mhz", FAST_UA * 1e-6, FAST_FREQUENCY,
+                                 FAST_STOP, FAST_PERIODS, FAST_STEP, FAST_STOP - FAST_RECORD))
     return points
 
 
@@ -126,9 +150,9 @@ def check(folder, header, netlist):
     points = check_points(corner())
     model = extract.extract(folder, header, netlist)
     differences = []
-    for name, level, frequency, stop, periods in points:
-        reference, transistor_out, model_out = compare(folder, header, netlist, model, name, level, frequency,
-                                                       stop, periods)
+    for point in points:
+        name = point.name
+        reference, transistor_out, model_out = compare(folder, header, netlist, model, *point)
         differences.append(difference_pct(model_out, transistor_out))
         print(f"irms_in_ua_{name} = {reference * 1e6:.5g}")
         print(f"irms_transistors_ua_{name} = {transistor_out * 1e6:.5g}")

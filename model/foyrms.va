@@ -6,6 +6,7 @@ module foyrms_va(VDD, VSS, IIN, I0, EN, CREST, CAVG, IRMS);
     inout VDD, VSS, IIN, I0, EN, CREST, CAVG, IRMS;
     electrical VDD, VSS, IIN, I0, EN, CREST, CAVG, IRMS;
     electrical gate;  // the output mirror's gate line IF
+    electrical sense;  // the squarer's input current, rsense volts an ampere
 
     // squarer/divider, at three bench divisors
     parameter real div1 = 2e-6 from (0:inf);
@@ -28,6 +29,9 @@ module foyrms_va(VDD, VSS, IIN, I0, EN, CREST, CAVG, IRMS);
     // input pin, at the same three divisors
     parameter real vin1 = 0.8, vin2 = 0.8, vin3 = 0.8;
     parameter real rin1 = 10e3 from (0:inf), rin2 = 10e3 from (0:inf), rin3 = 10e3 from (0:inf);
+    parameter real cin1 = 0 from [0:inf), cin2 = 0 from [0:inf), cin3 = 0 from [0:inf);
+    parameter real fin1 = 1e9 from (0:inf), fin2 = 1e9 from (0:inf), fin3 = 1e9 from (0:inf);
+    localparam real rsense = 10e3;
 
     // filter: CAVG sits behind rfilt, vfilt below VDD, with cfilt to VSS
     parameter real rfilt = 650e3 from (0:inf);
@@ -65,7 +69,7 @@ module foyrms_va(VDD, VSS, IIN, I0, EN, CREST, CAVG, IRMS);
         end
     endfunction
 
-    real en, cr, ov, ipin0, act, vx, ir, ifilt, ifp, imir, idiv, idiv2, idc, iin, vin, rin;
+    real en, cr, ov, ipin0, act, vx, ir, ifilt, ifp, imir, idiv, idiv2, idc, iin, vin, rin, cin, tin, isense;
     real kr, kd, kd2, fl1, fl2, iq, iqr;
     real w1, w2, w3, zero, gain, knee, ceiling, sharp, u, p, q, qf, quotient, draw, irms, vout, fac;
 
@@ -115,14 +119,24 @@ module foyrms_va(VDD, VSS, IIN, I0, EN, CREST, CAVG, IRMS);
         end
         vin = w1 * vin1 + w2 * vin2 + w3 * vin3;
         rin = w1 * rin1 + w2 * rin2 + w3 * rin3;
+        cin = w1 * cin1 + w2 * cin2 + w3 * cin3;
         zero = w1 * zero1 + w2 * zero2 + w3 * zero3;
         gain = w1 * gain1 + w2 * gain2 + w3 * gain3;
 
-        // input pin, held near vin while enabled and shunted to VSS while off
+        // The input pole goes by its time constant, so a divisor without one (fin at 1 GHz)
+        // does not pull its neighbours' poles up.
+        tin = (w1 / fin1 + w2 / fin2 + w3 / fin3) / (2 * `M_PI);
+
+        // input pin, held near vin while enabled and shunted to VSS while off, with its capacitance
         iin = (V(IIN, VSS) - act * vin) / rin;
         I(IIN, VSS) <+ act * iin + (1 - act) * V(IIN, VSS) / rinoff;
+        I(IIN, VSS) <+ cin * ddt(V(IIN, VSS));
 
-        if (iin > 0) begin
+        // input path: the squarer sees the pin's current through one pole
+        I(sense, VSS) <+ (V(sense, VSS) + tin * ddt(V(sense, VSS))) / rsense - iin;
+        isense = V(sense, VSS) / rsense;
+
+        if (isense > 0) begin
             knee = w1 * kneep1 + w2 * kneep2 + w3 * kneep3;
             ceiling = w1 * ceilp1 + w2 * ceilp2 + w3 * ceilp3;
             sharp = w1 * sharpp1 + w2 * sharpp2 + w3 * sharpp3;
@@ -133,7 +147,7 @@ module foyrms_va(VDD, VSS, IIN, I0, EN, CREST, CAVG, IRMS);
         end
 
         // constant-sum square law, compressed towards the clip line and softly capped
-        u = iin / idc;
+        u = isense / idc;
         p = u * u / 8 / sqrt(1 + pow(u / knee, 2));
         q = gain * idc * p;
         q = q / pow(1 + pow(ceiling * q, sharp), 1 / sharp);

@@ -269,11 +269,159 @@ def test_powerdown_steps_refuse_a_short_run(tmp_path):
         extract.powerdown_steps(tmp_path / "powerdown.txt")
 
 
+# input pin and input pole
+
+def pin_ac(frequency, rin, cin):
+    """Voltage and current of a pin of rin || cin for a unit current into it."""
+    admittance = 1 / rin + 2j * math.pi * frequency * cin
+    return 1 / admittance, np.ones(frequency.size, dtype=complex)
+
+
+def write_input_ac(path, rin, cin, dc):
+    frequency = np.geomspace(1e3, 1e7, 81)
+    voltage, current = pin_ac(frequency, rin, cin)
+    write_wrdata(path, frequency, voltage.real, voltage.imag, current.real, current.imag, np.zeros(frequency.size),
+                 np.zeros(frequency.size), np.full(frequency.size, dc))
+
+
+def one_pole(frequency, pole):
+    return 1 / np.sqrt(1 + (np.asarray(frequency, dtype=float) / pole) ** 2)
+
+
+def write_sine(path, divisor, frequency, mean):
+    """A sine run: the applied sine of the loop's swing and a quotient rippling about its mean."""
+    stop = 2e-6 + extract.SINE_PERIODS / frequency
+    time = np.linspace(0.0, stop, int(round(stop * frequency)) * 400 + 1)
+    applied = extract.SINE_SWING * divisor * np.sin(2 * math.pi * frequency * time)
+    drawn = mean * (1 - 0.5 * np.cos(4 * math.pi * frequency * time)) / post.LOOP_SCALE
+    write_wrdata(path, time, applied, drawn)
+
+
+def sine_means(divisor, squarer, rin, cin, pole):
+    """Mean quotient of the sine runs that a squarer behind a pin and a known input pole gives."""
+    theta = 2 * math.pi * np.arange(720) / 720
+    means = {}
+    for megahertz in extract.SINE_MEGAHERTZ:
+        frequency = megahertz * 1e6
+        gain = float(extract.pin_share(frequency, rin, cin)) * float(one_pole(frequency, pole))
+        peak = extract.SINE_SWING * divisor * gain
+        means[megahertz] = float(np.mean(extract.law(peak * np.sin(theta), divisor + IC, *squarer)))
+    return means
+
+
+def test_pin_capacitance_is_the_slope_of_the_admittance():
+    frequency = np.geomspace(1e3, 1e7, 81)
+    for cin in (4.6e-12, 9.2e-12):
+        voltage, current = pin_ac(frequency, 9.2e3, cin)
+        assert extract.pin_capacitance(frequency, voltage, current) == pytest.approx(cin, rel=1e-9)
+
+
+def test_pin_capacitance_refuses_an_inductive_pin():
+    frequency = np.geomspace(1e3, 1e7, 81)
+    voltage, current = pin_ac(frequency, 9.2e3, -4.6e-12)
+    with pytest.raises(measure.MeasurementError, match="does not rise"):
+        extract.pin_capacitance(frequency, voltage, current)
+
+
+def test_input_ac_refuses_a_run_short_of_the_band(tmp_path):
+    path = tmp_path / "model_input_10u_0.txt"
+    write_input_ac(path, 9.2e3, 4.6e-12, 0.96)
+    data = np.loadtxt(path)
+    np.savetxt(path, data[data[:, 0] < 1e6], fmt="%.12e")
+    with pytest.raises(measure.MeasurementError, match="does not reach 2 MHz"):
+        extract.input_ac(path)
+
+
+@pytest.mark.parametrize("case", ["garbled.txt", "short_row.txt", "empty.txt"])
+def test_input_runs_refuse_a_garbled_result(tmp_path, case):
+    shutil.copy(CASES / case, tmp_path / "model_input_10u_0.txt")
+    shutil.copy(CASES / case, tmp_path / "model_input_10u_1mhz.txt")
+    with pytest.raises(measure.MeasurementError):
+        extract.input_ac(tmp_path / "model_input_10u_0.txt")
+    with pytest.raises(measure.MeasurementError):
+        extract.sine_mean(tmp_path / "model_input_10u_1mhz.txt", 1e6)
+
+
+def test_pin_share_divides_against_the_source_and_the_capacitance():
+    rin, cin = 9.2e3, 4.6e-12
+    assert float(extract.pin_share(0.0, rin, cin)) == pytest.approx(20e6 / (20e6 + rin), rel=1e-12)
+    # at 1 MHz the source is its 2 pF, 79.6 kohm, against the pin's 8.3 - 2.4j kohm
+    omega = 2 * math.pi * 1e6
+    pin = rin / (1 + 1j * omega * rin * cin)
+    source = 20e6 / (1 + 1j * omega * 20e6 * 2e-12)
+    expected = abs(source / (source + pin)) / abs(1 + 1j * omega * rin * cin)
+    assert float(extract.pin_share(1e6, rin, cin)) == pytest.approx(expected, rel=1e-12)
+    assert 0.93 < expected < 0.94
+
+
+@pytest.mark.parametrize("pole", [2.8e6, 10.7e6])
+def test_input_pole_through_one_pole_shares(pole):
+    frequency = [1e6, 2e6]
+    assert extract.fit_input_pole(frequency, one_pole(frequency, pole)) == pytest.approx(pole, rel=0.01)
+
+
+def test_input_pole_is_none_when_the_share_does_not_fall():
+    assert extract.fit_input_pole([1e6, 2e6], [1.002, 1.007]) == extract.NO_POLE
+
+
+def test_input_pole_refuses_a_share_that_is_no_low_pass():
+    with pytest.raises(measure.MeasurementError, match="not a low-pass"):
+        extract.fit_input_pole([1e6, 2e6], [0.9, -0.4])
+
+
+SQUARER = (20e-9, 1.05, 8.0, 8.0, 0.02 / 10e-6, 0.02 / 10e-6, 8.0, 8.0)
+
+
+def ramp_transfer(divisor, squarer=SQUARER):
+    iin = ramps(divisor)
+    return iin, extract.law(iin, divisor + IC, *squarer)
+
+
+@pytest.mark.parametrize("pole", [2.8e6, 10.7e6])
+def test_input_fit_returns_the_pole_of_the_sine_runs(tmp_path, pole):
+    divisor, rin, cin = 10e-6, 9.2e3, 4.6e-12
+    for megahertz, mean in sine_means(divisor, SQUARER, rin, cin, pole).items():
+        write_sine(tmp_path / f"model_input_10u_{megahertz}mhz.txt", divisor, megahertz * 1e6, mean)
+    iin, quotient = ramp_transfer(divisor)
+    fitted = extract.fit_input(tmp_path, 10, list(SQUARER), divisor + IC, rin, cin, iin, quotient)
+    assert fitted == pytest.approx(pole, rel=0.02)
+
+
+def test_input_fit_finds_no_pole_where_the_pin_takes_it_all(tmp_path):
+    divisor, rin, cin = 10e-6, 9.2e3, 4.6e-12
+    for megahertz, mean in sine_means(divisor, SQUARER, rin, cin, extract.NO_POLE).items():
+        write_sine(tmp_path / f"model_input_10u_{megahertz}mhz.txt", divisor, megahertz * 1e6, mean)
+    iin, quotient = ramp_transfer(divisor)
+    # against twice the pin's capacitance the runs would need a share above one, which no pole gives
+    assert extract.fit_input(tmp_path, 10, list(SQUARER), divisor + IC, rin, cin, iin, quotient) > 1e8
+    assert extract.fit_input(tmp_path, 10, list(SQUARER), divisor + IC, rin, 2 * cin, iin, quotient) == extract.NO_POLE
+
+
+def test_input_fit_refuses_a_sine_of_the_wrong_swing(tmp_path):
+    divisor, rin, cin = 10e-6, 9.2e3, 4.6e-12
+    for megahertz, mean in sine_means(divisor, SQUARER, rin, cin, 5e6).items():
+        write_sine(tmp_path / f"model_input_10u_{megahertz}mhz.txt", divisor / 2, megahertz * 1e6, mean)
+    iin, quotient = ramp_transfer(divisor)
+    with pytest.raises(measure.MeasurementError, match="peak"):
+        extract.fit_input(tmp_path, 10, list(SQUARER), divisor + IC, rin, cin, iin, quotient)
+
+
+def test_squarer_gain_refuses_a_mean_out_of_reach():
+    with pytest.raises(measure.MeasurementError, match="out of the law's reach"):
+        extract.squarer_gain(list(SQUARER), 10e-6 + IC, 28.3e-6, 9.0, 1.0)
+
+
+def test_squarer_gain_undoes_a_known_gain():
+    theta = 2 * math.pi * np.arange(720) / 720
+    mean = [float(np.mean(extract.law(28.3e-6 * gain * np.sin(theta), 10e-6 + IC, *SQUARER))) for gain in (1.0, 0.8)]
+    assert extract.squarer_gain(list(SQUARER), 10e-6 + IC, 28.3e-6, mean[1] / mean[0], 1.0) == pytest.approx(0.8, rel=1e-6)
+
+
 # every block result together
 
 TRUTH = {"gfilt": 0.98, "ifoff": 2e-9, "rfilt": 650e3, "vfilt": 0.9, "cfilt": 145e-12, "cgate": 10e-12,
          "cgatec": 6e-12, "kdiv": 1.0, "kdivc": 0.997, "kdiv2": 1.0, "kdiv2c": 0.996, "ileak": 38e-9,
-         "rinoff": 790.0, "vin": 0.96, "rin": 9.2e3}
+         "rinoff": 790.0, "vin": 0.96, "rin": 9.2e3, "cin": 4.6e-12, "fin": 2.8e6}
 
 
 def write_mirror_run(path, units, kdiv, kdiv2):
@@ -301,9 +449,15 @@ def write_blocks(folder):
         time = np.linspace(0.0, 4e-3 + 2 * post.RAMP, 1101)
         iin = np.interp(time, [0, 1e-3, 1e-3 + post.RAMP, 2e-3 + post.RAMP, 4e-3 + post.RAMP, 4e-3 + 2 * post.RAMP],
                         [0, 0, 8 * divisor, 0, 0, -8 * divisor])
-        quotient = extract.law(iin, divisor + IC, 20e-9, 1.05, 8.0, 8.0, 0.2 / divisor, 0.2 / divisor)
+        squarer = (20e-9, 1.05, 8.0, 8.0, 0.2 / divisor, 0.2 / divisor, 8.0, 8.0)
+        quotient = extract.law(iin, divisor + IC, *squarer)
         write_wrdata(folder / f"sqdiv_dc_{divisor_ua}u.txt", time, iin, quotient / post.LOOP_SCALE,
                      np.full(time.size, divisor), TRUTH["vin"] + TRUTH["rin"] * iin)
+        for point in extract.INPUT_POINTS:
+            write_input_ac(folder / f"model_input_{divisor_ua}u_{point}.txt", TRUTH["rin"], TRUTH["cin"],
+                           TRUTH["vin"] + TRUTH["rin"] * point * divisor)
+        for megahertz, mean in sine_means(divisor, squarer, TRUTH["rin"], TRUTH["cin"], TRUTH["fin"]).items():
+            write_sine(folder / f"model_input_{divisor_ua}u_{megahertz}mhz.txt", divisor, megahertz * 1e6, mean)
 
 
 def test_parameters_from_every_block_result(tmp_path):
@@ -318,6 +472,8 @@ def test_parameters_from_every_block_result(tmp_path):
         assert found[f"vin{index}"] == pytest.approx(TRUTH["vin"], abs=1e-6)
         assert found[f"rin{index}"] == pytest.approx(TRUTH["rin"], rel=1e-6)
         assert found[f"gain{index}"] == pytest.approx(1.05, rel=0.01)
+        assert found[f"cin{index}"] == pytest.approx(TRUTH["cin"], rel=1e-6)
+        assert found[f"fin{index}"] == pytest.approx(TRUTH["fin"], rel=0.03)
     # a bench mirror of exact ratios leaves the zero as fitted
     assert found["zero2"] == pytest.approx(20e-9, abs=2e-9)
     assert found["div2"] == pytest.approx(10e-6)
@@ -337,11 +493,18 @@ def test_parameters_refuse_swapped_gate_runs(tmp_path):
 
 
 @pytest.mark.parametrize("missing", ["model_mirror_crest.txt", "model_gate_crest.txt", "powerdown.txt",
-                                     "sqdiv_dc_2u.txt"])
+                                     "sqdiv_dc_2u.txt", "model_input_10u_-1.txt", "model_input_20u_2mhz.txt"])
 def test_parameters_name_the_missing_block_result(tmp_path, missing):
     write_blocks(tmp_path)
     (tmp_path / missing).unlink()
     with pytest.raises(measure.MeasurementError, match=f"{missing}: no such file"):
+        extract.parameters(tmp_path)
+
+
+def test_parameters_refuse_an_operating_point_off_the_ramps(tmp_path):
+    write_blocks(tmp_path)
+    write_input_ac(tmp_path / "model_input_10u_1.txt", TRUTH["rin"], TRUTH["cin"], TRUTH["vin"] - TRUTH["rin"] * 10e-6)
+    with pytest.raises(measure.MeasurementError, match="on the ramps"):
         extract.parameters(tmp_path)
 
 

@@ -83,13 +83,27 @@ def test_a_deck_without_the_mode_is_refused_in_crest_mode(tmp_path, monkeypatch)
 
 # model_check
 
-def test_check_adds_the_slow_sine_at_typical_only():
+def test_check_adds_the_slow_and_fast_sines_at_typical_only():
     typical = model.check_points("typical")
-    assert [point[0] for point in typical] == ["4u", "20u", "40u", "20u_1khz"]
-    name, level, frequency, stop, periods = typical[-1]
-    assert (level, frequency, periods) == (pytest.approx(20e-6), 1e3, 5)
-    assert stop - periods / frequency >= 3e-3
-    assert [point[0] for point in model.check_points("slow_cold")] == ["4u", "20u", "40u"]
+    assert [point.name for point in typical] == ["4u", "20u", "40u", "20u_1khz", "20u_1mhz"]
+    slow, fast = typical[-2:]
+    assert (slow.level, slow.frequency, slow.periods) == (pytest.approx(20e-6), 1e3, 5)
+    assert slow.stop - slow.periods / slow.frequency >= 3e-3
+    assert (fast.level, fast.frequency, fast.periods) == (pytest.approx(20e-6), 1e6, 100)
+    assert fast.stop == pytest.approx(1.5e-3)
+    assert fast.step * fast.frequency == pytest.approx(0.02)
+    # the record holds the judged periods
+    assert fast.start <= fast.stop - fast.periods / fast.frequency
+    assert fast.start >= 1e-3
+    assert [point.name for point in model.check_points("slow_cold")] == ["4u", "20u", "40u"]
+
+
+def test_fast_sine_deck_steps_finely_and_records_the_end_only():
+    fast = model.check_points("typical")[-1]
+    text = model.loop_deck(HEADER, NETLIST, fast.level, model=CARD, stimulus="sin(0 {irms*sqrt(2)} 1e+06 0 0 0)",
+                           stop=fast.stop, step=fast.step, start=fast.start)
+    assert "tran 2e-08 0.0015 0.00138 2e-08" in text
+    assert "IIN 0 IINX sin(0 {irms*sqrt(2)} 1e+06 0 0 0)" in text
 
 
 def test_check_needs_the_corner(tmp_path, monkeypatch, capsys):
@@ -141,22 +155,28 @@ def test_difference_is_signed_against_the_transistors():
     assert model.difference_pct(19.8e-6, 20e-6) == pytest.approx(-1.0)
 
 
-@pytest.mark.parametrize("outputs, worst", [((4.06, 19.9, 40.0, 20.0), 1.5), ((4.02, 19.7, 40.0, 20.0), 1.5)])
+@pytest.mark.parametrize("outputs, worst", [((4.06, 19.9, 40.0, 20.0, 20.1), 1.5),
+                                             ((4.02, 19.7, 40.0, 20.0, 20.1), 1.5),
+                                             ((4.02, 19.9, 40.0, 20.0, 19.4), 3.0)])
 def test_check_reports_the_worst_difference(tmp_path, monkeypatch, capsys, outputs, worst):
     monkeypatch.setenv("SIGNOFF_CORNER", "typical")
     monkeypatch.setattr(extract, "extract", lambda folder, header, netlist: CARD)
-    names = ("4u", "20u", "40u", "20u_1khz")
+    names = ("4u", "20u", "40u", "20u_1khz", "20u_1mhz")
     behavioural = {name: value * 1e-6 for name, value in zip(names, outputs)}
+    steps = {}
 
-    def compare(folder, header, netlist, card, name, irms, frequency, stop, periods):
+    def compare(folder, header, netlist, card, name, irms, frequency, stop, periods, step, start):
+        steps[name] = step
         return irms, irms, behavioural[name]
 
     monkeypatch.setattr(model, "compare", compare)
     model.check(tmp_path, HEADER, NETLIST)
     values = figures(capsys.readouterr().out)
     differences = [values[f"difference_pct_{name}"] for name in names]
-    assert differences == pytest.approx([100 * (value / level - 1) for value, level in zip(outputs, (4, 20, 40, 20))],
-                                        abs=1e-3)
+    assert differences == pytest.approx([100 * (value / level - 1)
+                                         for value, level in zip(outputs, (4, 20, 40, 20, 20))], abs=1e-3)
+    assert steps["20u_1mhz"] == pytest.approx(20e-9)
+    assert steps["20u"] is None
     assert values["irms_model_ua_4u"] == pytest.approx(outputs[0])
     assert values["error_pct"] == pytest.approx(worst, abs=1e-3)
 
