@@ -23,8 +23,8 @@ FoyRMS input pin and squarer/divider, AC transfer and sine runs at three divisor
 
 VDD VDD 0 {vdd}
 XGEN VDD 0 I0 IDIV V2 NCAS PCAS PBIAS IB IFLOOR IDIV2 QG FC PBC foyrms_v2gen
-XCORE VDD 0 IIN V2 IDIV2 FC NCAS PCAS PSUM QG QGC foyrms_sqdiv
-XPD VDD 0 EN I0 IIN V2 NCAS PCAS PBIAS IDIV IDIV2 PSUM F PG NG IF IFLOOR V2P QG CREST QGC IFC PBC foyrms_pdown
+XCORE VDD 0 IIN V2 IDIV2 FC NCAS PCAS PSUM QG QGC PBIAS OFF foyrms_sqdiv
+XPD VDD 0 EN I0 IIN V2 NCAS PCAS PBIAS IDIV IDIV2 PSUM F PG NG IF IFLOOR V2P QG CREST QGC IFC PBC OFF foyrms_pdown
 VEN EN 0 {vdd}
 VCR CREST 0 {crest*vdd}
 
