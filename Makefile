@@ -30,7 +30,7 @@ sim: venv
 loop: venv model extract
 	signoff sim $(CONFIG) loop_sine --corner typical --at irms=20u --samples 0
 
-# loop_fast from 10 kHz to 2 MHz at 4, 20 and 40 uA rms, typical, into doc/bandwidth.md (about an hour on 2 cores, outside CI)
+# loop_fast from 10 kHz to 2 MHz at 4, 20 and 40 uA rms, typical, into doc/bandwidth.md (outside CI)
 bandwidth: venv model extract
 	python3 benches/bandwidth.py
 
@@ -73,7 +73,7 @@ build/model/foyrms.osdi: model/foyrms.va
 	mkdir -p build/model
 	openvaf $< -o $@
 
-# the datasheet's plots, from runs at the three corners (about half an hour on 8 cores)
+# the datasheet's plots, from runs at the three corners and loop_fast up to 2 MHz at typical (about half an hour on 8 cores)
 datasheet: model layout-png extract
 	python3 -m venv build/plotenv
 	build/plotenv/bin/pip install --quiet numpy matplotlib

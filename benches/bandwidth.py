@@ -14,8 +14,8 @@ LABELS = {"10k": "10 kHz", "100k": "100 kHz", "300k": "300 kHz", "1meg": "1 MHz"
 LEVELS = ("4u", "20u", "40u")
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$", re.MULTILINE)
 
-# Two simulations at a time at most, as on every shared machine
-CORES = 2
+# Half of the 8 cores that CI aims at, so other work can go on beside it
+CORES = 4
 
 
 class Failure(Exception):

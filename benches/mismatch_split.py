@@ -1,9 +1,14 @@
-"""Mismatch sigma of the loop split by device group: python3 benches/mismatch_split.py [SAMPLES].
+"""Mismatch sigma of the loop split by device group.
+
+    python3 benches/mismatch_split.py [SAMPLES] [-j CORES] [GROUP ...]
+
+With no GROUP named, every group runs in turn.
 
 Each group runs in its own copy of the project under build/split/, where every sg13_hv device
 outside the group has its mismatch switched off (mm_ok=0). The copies run the schematic.
 """
 
+import argparse
 import re
 import shutil
 import subprocess
@@ -50,14 +55,14 @@ def project_copy(root, folder):
     config.write_text(re.sub(r"^osdi = .*\n", "", text, flags=re.MULTILINE))
 
 
-def run_group(root, name, members, samples):
+def run_group(root, name, members, samples, cores):
     folder = root / "build" / "split" / re.sub(r"\W+", "_", name)
     project_copy(root, folder)
     for cell in ("foyrms_v2gen", "foyrms_sqdiv", "foyrms_lpf", "foyrms_mirror", "foyrms_pdown"):
         switch_off(folder / "spice" / f"{cell}.spice", members.get(cell))
     result = subprocess.run(
         ["signoff", "sim", "signoff/foyrms.toml", "loop_sine", "--corner", "typical",
-         "--at", "irms=20u", "--samples", str(samples)],
+         "--at", "irms=20u", "--samples", str(samples), "-j", str(cores)],
         cwd=folder, capture_output=True, text=True)
     match = SIGMA.search(result.stdout)
     if result.returncode != 0 or not match:
@@ -67,10 +72,18 @@ def run_group(root, name, members, samples):
 
 
 def main(argv):
-    samples = int(argv[1]) if len(argv) > 1 else 30
+    parser = argparse.ArgumentParser(prog="mismatch_split.py")
+    parser.add_argument("samples", nargs="?", type=int, default=30)
+    parser.add_argument("groups", nargs="*", metavar="GROUP", help="groups to run, by name")
+    parser.add_argument("-j", dest="cores", type=int, default=8)
+    arguments = parser.parse_intermixed_args(argv[1:])
+    unknown = set(arguments.groups) - GROUPS.keys()
+    if unknown:
+        parser.error(f"no such group: {', '.join(sorted(unknown))}")
     root = Path(__file__).resolve().parent.parent
-    for name, members in GROUPS.items():
-        print(f"{name}: sigma {run_group(root, name, members, samples):.3g} %", flush=True)
+    for name in arguments.groups or GROUPS:
+        sigma = run_group(root, name, GROUPS[name], arguments.samples, arguments.cores)
+        print(f"{name}: sigma {sigma:.3g} %", flush=True)
 
 
 if __name__ == "__main__":

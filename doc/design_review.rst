@@ -385,3 +385,68 @@ Review of the plan beyond the specification
      - Peaks up to three divisors.
      - crest_headroom at slow_cold, 20 uA rms in pulses of either sign peaking at 60 uA:
        150.3 mV on M3C, with M2 at 179.8 mV.
+
+Review of the bandwidth plan
+----------------------------
+
+Before this landing a 1 MHz sine read 43 to 58% low at 4 uA rms with the core extracted. The input
+node carried the pair's 5.3 pF, which put the squarer's own input pole at 1.2 to 1.7 MHz, and the
+source's 2 pF divided the current against the pin. The plan was an input stage ahead of the pair
+and shorter constant-sum segments, and a review of that plan found the five cases below. Figures
+are from this landing with the core extracted, unless a row says schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 10 30 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix in the design
+     - Covered by
+   * - B1
+     - A regulated input stage looks inductive above its amplifier's pole, and with 2 to 2.5 pF at
+       the pin it passes 5.7 to 7.2% too much current at 1 MHz and 4 uA rms.
+     - The 1 MHz target fails.
+     - An unregulated complementary common-gate stage (XIN, XIP) with no loop, so local_loops has
+       nothing of it to judge. Its input reads about 5 kohm with a reactance of 1% of that at
+       1 MHz (model_input's AC runs at typical).
+     - loop_fast at every corner, whose post prints the pin's share of the applied current (99.8%
+       at 4 uA rms at typical); the input pole that model_check and model_fit fit at each corner
+       from model_input's 1 and 2 MHz sines through the bench's source, which holds the stage and
+       the pair together (8.0, 14.4 and 17.5 MHz at 2, 10 and 20 uA divisors at typical, so
+       \|H(1 MHz) - 1\| is 0.8% at the smallest divisor).
+   * - B2
+     - Every DC current that reaches the pair's node is read as RMS with zero input.
+     - Breaks startup_zero.
+     - Class AB at a quiescent 5 uA, the two mirrors each near off for the other polarity. The
+       pin cannot be held low: XIP needs its source above the NMOS mirror's diode, so the pin sits
+       near 1.0 V at fast_hot and draws 50 nA from the bench's 20 Mohm. With the mirrors' own
+       offset of 39 nA, 89 nA reaches PAIR at fast_hot (operating point, schematic), over the plan's
+       60 nA.
+     - startup_zero at every corner (met); crest_startup, which was already over its limit at
+       fast_hot before the stage and is further over now (signoff/pending).
+   * - B3
+     - At slow_cold and 4 uA rms the static error is already about -2.5%, so the pole and the
+       stage must cost less than 1.5% more.
+     - The 1 MHz target out of reach as planned.
+     - Segments of 3.5 um rather than 4.5 um, and the stage's mirrors small enough to put their
+       poles above 20 MHz.
+     - loop_fast on the extracted core at every corner: -4.14% at slow_cold, 4 uA rms, the worst
+       of the nine points.
+   * - B4
+     - Shorter segments and the stage's mirrors add to the mismatch.
+     - Breaks rms_mismatch.
+     - The mismatch row wins: the segment length was chosen from 30-seed runs at 3.5 and 4.5 um
+       (1.14% and 1.05%, schematic). The stage's mirrors carry no cascodes, which ran out of
+       headroom at the 57 uA peak (design failures, "Input stage: cascoded mirrors out of
+       headroom").
+     - rms_mismatch with its 30 seeds; the mismatch split with the stage in (the stage's mirrors
+       0.33%, its bias and common gates 0.002%, schematic, 30 seeds each).
+   * - B5
+     - A change to the core that is not drawn in the same landing leaves CI judging a stale core.
+     - Met rows fail, or CI stops.
+     - The core is drawn again in this landing with the segments, the stage and the smaller wells,
+       and every loop row runs on its extraction.
+     - CI on this landing: DRC of the drawn core and the LVS stand-in (34 devices, 13 ports, three
+       isolated wells).

@@ -32,7 +32,11 @@ LEVELS_UA = (2, 2.5, 3, 4, 5, 6, 8, 10, 15, 20, 30, 40)
 TRANSISTOR_LEVELS_UA = (4, 20, 40)
 CREST_LEVELS_UA = (4, 10, 20)
 CHECK_HZ = 1e3
-FREQUENCIES = sorted({float(f"{frequency:.3g}") for frequency in np.geomspace(20, 100e3, 20)} | {CHECK_HZ})
+FREQUENCIES = sorted({float(f"{frequency:.3g}") for frequency in np.geomspace(20, 2e6, 26)} | {CHECK_HZ})
+# loop_fast on transistors at typical: the frequencies as the bench's freq is written, and the levels
+FAST_FREQUENCIES = {"100k": 100e3, "300k": 300e3, "1meg": 1e6, "2meg": 2e6}
+FAST_LEVELS_UA = (4, 20, 40)
+FAST_MARKERS = {4: "^", 20: "D", 40: "v"}
 SWEEP_RMS = 20e-6
 CAVG_FARADS = 10e-9
 CAVG_FREQUENCIES = sorted({float(f"{frequency:.3g}") for frequency in np.geomspace(8, 2e3, 12)} | {50.0})
@@ -138,7 +142,8 @@ def model_frequency(frequency, cavg=0.0):
         stop = 0.15 + 20 * period
         step = period / 400
     else:
-        stop = max(6e-3, 40 * period)
+        # above 100 kHz the loop settles in 2 ms, as loop_fast's transistors do in 1.5 ms
+        stop = max(6e-3 if frequency <= 1e5 else 2e-3, 40 * period)
         step = min(period / 200, 0.5e-6)
 
     # Write only the last 11 periods: the whole 20 Hz run is some 4 million points.
@@ -162,8 +167,27 @@ def transistor_frequency(loop):
     return model.loop_error(model.run_loop(folder, "loop", text), period=period)[0]
 
 
+def fast_folder(run, frequency, level_ua):
+    return run.folder / f"typical_freq_{frequency}_irms_{level_ua}u"
+
+
+def highest_holding_frequency(frequencies, errors):
+    """Frequency up to which |error| stays within the limit, interpolated on a log axis, and whether
+    it is the top of the points run rather than an edge found."""
+    magnitude = np.abs(errors)
+    outside = np.flatnonzero(magnitude > LIMIT_PCT)
+    if outside.size == 0:
+        return frequencies[-1], True
+    high = outside[0]
+    if high == 0:
+        raise Failure(f"the loop is beyond {LIMIT_PCT}% at {frequencies[0]:g} Hz, the lowest point run")
+    fraction = (LIMIT_PCT - magnitude[high - 1]) / (magnitude[high] - magnitude[high - 1])
+    return 10 ** (math.log10(frequencies[high - 1]) + fraction * math.log10(frequencies[high] / frequencies[high - 1])), False
+
+
 def lowest_passing_frequency(frequencies, errors):
     """Frequency above which |error| stays within the limit, interpolated on a log axis."""
+    frequencies, errors = [list(values) for values in zip(*[(f, e) for f, e in zip(frequencies, errors) if f <= 1e5])]
     magnitude = np.abs(errors)
     outside = np.flatnonzero(magnitude > LIMIT_PCT)
     if outside.size == 0:
@@ -235,7 +259,7 @@ def plot_rms_level(model_errors, transistor_errors, crest_errors):
     save(figure, "plot_rms_level.png")
 
 
-def plot_rms_frequency(errors, transistors, cavg_errors, cavg_transistors):
+def plot_rms_frequency(errors, transistors, cavg_errors, cavg_transistors, fast_errors):
     figure, axes = plt.subplots(figsize=(6, 4))
     axes.plot(FREQUENCIES, errors, "o-", color=COLOURS["typical"], markersize=4, label="model, typical, 20 uA rms")
     axes.plot(CAVG_FREQUENCIES, cavg_errors, "o--", color="tab:purple", markersize=4,
@@ -244,13 +268,16 @@ def plot_rms_frequency(errors, transistors, cavg_errors, cavg_transistors):
     for corner in CORNERS:
         axes.plot([50], [cavg_transistors[corner]], "D", color=COLOURS[corner], markersize=6, fillstyle="none")
     axes.plot([], [], "kD", fillstyle="none", label=f"transistors, {CAVG_FARADS * 1e9:g} nF, three corners")
+    for level in FAST_LEVELS_UA:
+        axes.plot(list(FAST_FREQUENCIES.values()), fast_errors[level], FAST_MARKERS[level], color="tab:orange",
+                  markersize=6, label=f"transistors, typical, {level} uA rms")
     band(axes, LIMIT_PCT, f"±{LIMIT_PCT} % limit")
-    log_axis(axes, [10, 100, 1e3, 1e4, 1e5])
-    axes.set_xticklabels(["10", "100", "1k", "10k", "100k"])
+    log_axis(axes, [10, 100, 1e3, 1e4, 1e5, 1e6])
+    axes.set_xticklabels(["10", "100", "1k", "10k", "100k", "1M"])
     axes.set_xlabel("input frequency (Hz)")
     axes.set_ylabel("RMS error (%)")
     axes.grid(alpha=0.3)
-    axes.legend()
+    axes.legend(fontsize="x-small")
     save(figure, "plot_rms_frequency.png")
 
 
@@ -330,6 +357,9 @@ def main():
     sweep = Run("foyrms", "model_sweep", CORNERS, 1)
     sqdiv = Run("foyrms_sqdiv", "sqdiv_dc", CORNERS, 1)
     wake = Run("foyrms", "wake", ["typical"], 1)
+    fast_levels = ",".join(f"{level}u" for level in FAST_LEVELS_UA)
+    fast = Run("foyrms", "loop_fast", ["typical"], 2, "--at", "freq=" + ",".join(FAST_FREQUENCIES),
+               "--at", f"irms={fast_levels}")
 
     sweep.finish([sweep.folder / corner / name for corner in CORNERS for name in ("foyrms_fit.model", "header.spice")]
                  + [sweep.out / "spice/.spiceinit"])
@@ -350,11 +380,15 @@ def main():
                              for level in CREST_LEVELS_UA] for corner in CORNERS}
     cavg.finish([cavg.folder / corner / "post.log" for corner in CORNERS])
     cavg_transistors = {corner: logged(cavg.folder / corner / "post.log", "error_pct") for corner in CORNERS}
+    fast.finish([fast_folder(fast, frequency, level) / "post.log" for frequency in FAST_FREQUENCIES
+                 for level in FAST_LEVELS_UA])
+    fast_errors = {level: [logged(fast_folder(fast, frequency, level) / "post.log", "error_pct")
+                           for frequency in FAST_FREQUENCIES] for level in FAST_LEVELS_UA}
 
     # plots
     plot_dc_transfer(dc_transfers(sqdiv))
     plot_rms_level(model_errors, transistor_errors, crest_errors)
-    plot_rms_frequency(frequency_errors, check_error, cavg_errors, cavg_transistors)
+    plot_rms_frequency(frequency_errors, check_error, cavg_errors, cavg_transistors, fast_errors)
     wake_time, (wake_output,) = waveform(wake.folder / "typical/wake.txt", 1, 7.2e-3)
     plot_wake(wake_time, wake_output)
 
@@ -367,12 +401,20 @@ def main():
             figures.append((f"transistor_error_pct_{corner}_{level}u", error))
     figures.append(("model_within_5pct_above_hz", lowest_passing_frequency(FREQUENCIES, frequency_errors)))
     figures.append(("model_cavg_within_5pct_above_hz", lowest_passing_frequency(CAVG_FREQUENCIES, cavg_errors)))
+    upper = [(frequency, error) for frequency, error in zip(FREQUENCIES, frequency_errors) if frequency >= CHECK_HZ]
+    highest, top = highest_holding_frequency(*[list(values) for values in zip(*upper)])
+    figures.append(("model_within_5pct_up_to_hz" + ("_top_of_points" if top else ""), highest))
     for corner in CORNERS:
         for level, error in zip(CREST_LEVELS_UA, crest_errors[corner]):
             figures.append((f"crest_error_pct_{corner}_{level}u", error))
         figures.append((f"cavg_50hz_error_pct_{corner}", cavg_transistors[corner]))
     figures.append((f"model_error_pct_{CHECK_HZ:g}hz", frequency_errors[FREQUENCIES.index(CHECK_HZ)]))
     figures.append((f"transistor_error_pct_{CHECK_HZ:g}hz", check_error))
+    for level in FAST_LEVELS_UA:
+        for (name, frequency), error in zip(FAST_FREQUENCIES.items(), fast_errors[level]):
+            figures.append((f"transistor_error_pct_{frequency:g}hz_{level}u", error))
+        highest, top = highest_holding_frequency(list(FAST_FREQUENCIES.values()), fast_errors[level])
+        figures.append((f"transistor_within_5pct_up_to_hz_{level}u" + ("_top_of_points" if top else ""), highest))
     figures += ripple(loop_folder(loop, "typical", 20) / "loop_sine.txt")
     figures.append(("wake_error_3ms_pct", logged(wake.folder / "typical/post.log", "error_pct")))
     lines = [f"{name} = {value:.4g}" for name, value in figures]

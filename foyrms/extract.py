@@ -58,6 +58,10 @@ SINE_PERIODS = 4
 # each one is held against the pin voltage of the ramps at the same input.
 PIN_TOLERANCE = 0.02
 
+# A pin whose susceptance falls with frequency but stays within this share of its conductance
+# up to the band's top is resistive for the model.
+PIN_REACTIVE = 0.05
+
 # The model's pole on the squarer's input when the sines show none below the band
 NO_POLE = 1e9
 
@@ -250,14 +254,22 @@ def input_ac(path):
 
 
 def pin_capacitance(frequency, voltage, current):
-    """The pin's capacitance, the least-squares slope of its admittance's imaginary part over the band."""
+    """The pin's capacitance, the least-squares slope of its admittance's imaginary part over the band.
+
+    A pin held by a common-gate stage is resistive, and may read a little inductive: where the slope
+    is negative but its susceptance stays under PIN_REACTIVE of the conductance up to the band's
+    top, the pin is taken as resistive, with no capacitance.
+    """
     band = frequency <= INPUT_BAND
     omega = 2 * math.pi * frequency[band]
     admittance = current[band] / voltage[band]
     capacitance = float(np.sum(omega * admittance.imag) / np.sum(omega * omega))
-    if not capacitance > 0:
-        raise measure.MeasurementError("the pin's admittance does not rise with frequency")
-    return capacitance
+    if capacitance > 0:
+        return capacitance
+    conductance = float(np.mean(admittance.real))
+    if conductance > 0 and 2 * math.pi * INPUT_BAND * abs(capacitance) < PIN_REACTIVE * conductance:
+        return 0.0
+    raise measure.MeasurementError("the pin's admittance does not rise with frequency")
 
 
 def fit_pin_capacitance(folder, divisor_ua, iin, pin):

@@ -323,6 +323,13 @@ def test_pin_capacitance_refuses_an_inductive_pin():
         extract.pin_capacitance(frequency, voltage, current)
 
 
+def test_pin_capacitance_of_a_resistive_pin_is_zero():
+    # 5 kohm with -0.3 pF, as a common-gate stage reads: 2% of reactance at 2 MHz
+    frequency = np.geomspace(1e3, 1e7, 81)
+    voltage, current = pin_ac(frequency, 5e3, -0.3e-12)
+    assert extract.pin_capacitance(frequency, voltage, current) == 0.0
+
+
 def test_input_ac_refuses_a_run_short_of_the_band(tmp_path):
     path = tmp_path / "model_input_10u_0.txt"
     write_input_ac(path, 9.2e3, 4.6e-12, 0.96)

@@ -19,24 +19,24 @@ filter pole for slow inputs.
           │        keep-alive Ika into IDIV2 and Ika/11 into F, QG one VGS below IDIV2
           │ V2 = IDIV + Ic through the turnaround
           ▼                                Isq/11 out of F (CAVG)       If = Irms/40
- IIN ──► sqdiv (pair, V2 stack, M3, summing mirror, remainder) ──► lpf ──────► mirror ──► IRMS
+ IIN ──► sqdiv (input stage, pair, V2 stack, M3, summing mirror, remainder) ──► lpf ──► mirror ──► IRMS
           ▲ ◄── IDIV2 = Irms + 2f (crest: 2 Irms + 2f) ───────────────────────┤
           └ QG from v2gen                                                       └──► IDIV to v2gen
 ```
 
 | cell | function |
 |---|---|
-| foyrms_v2gen | the divisor turnaround (the V2 stack's current source), the biases from I0, the divisor offset, the remainder diode's follower with its compensation, and the remainder keep-alive with its crest units |
-| foyrms_sqdiv | constant-sum pair, V2 stack, M3 and its cascode, cascoded summing mirror, remainder diode and its 1:11 copy out of F, and the crest units of both; the drawn core |
+| foyrms_v2gen | the divisor turnaround (the V2 stack's current source), the biases from I0, the divisor offset, 3 pF on V2, the remainder diode's follower with its compensation, and the remainder keep-alive with its crest units |
+| foyrms_sqdiv | complementary common-gate input stage with its two mirrors, constant-sum pair, V2 stack, M3 and its cascode, cascoded summing mirror, remainder diode and its 1:11 copy out of F, and the crest units of both; the drawn core |
 | foyrms_lpf | PMOS current invertor with an rhigh and cap_cmim low-pass, sourcing If |
 | foyrms_mirror | NMOS unit group: 40 If to IRMS and IDIV2, 20 If to IDIV, floor f on IDIV and 2f on IDIV2, and 40 and 20 crest units more on IDIV2 and IDIV |
-| foyrms_pdown | enable buffer, power-down switches, and the crest decode with its line switches |
+| foyrms_pdown | enable buffer and its OFF line, power-down switches, and the crest decode with its line switches |
 
 | pin | direction | range | testbench drive or load |
 |---|---|---|---|
 | VDD | supply | 2.7 to 3.6 V | corner supply |
 | VSS | ground | 0 V | |
-| IIN | bipolar current in | 4 to 40 uA rms (crest mode 4 to 20 uA rms) | current source with 20 Mohm and 2 pF to VSS |
+| IIN | bipolar current in, about 5 kohm | 4 to 40 uA rms (crest mode 4 to 20 uA rms), pin near 1.3 V | current source with 20 Mohm and 2 pF to VSS |
 | I0 | reference current in | 5 uA, pin near 1 V | 5 uA source with 10 Mohm and 1 pF |
 | EN | logic in, high enables | 0 or VDD | 1 kohm source, 10 ns edges |
 | CREST | logic in, high selects crest mode | 0 or VDD, ignored while EN is low | 1 kohm source, 10 ns edges |
@@ -56,8 +56,17 @@ The core works in moderate inversion at small divisors, where its quadratic gain
 corrections take most of that out, and both vanish at zero input. The quotient copy is 1:11, one
 unit above the loop's nominal 1:10, so the sqdiv_dc bench judges the quotient at the loop's scale of
 10 times the drawn copy. And the core runs at Id + Ic (Ic = 0.25 uA from I0) while IDIV2 carries 2Ic
-more, which lowers the gain most where Id is small. Every constant-sum device is two 30u/10u segments
+more, which lowers the gain most where Id is small. Every constant-sum device is two 10.5u/3.5u segments
 in series, which halves the drain sensitivity that the pair shares with its references.
+
+The pin is not the pair's node. A complementary common-gate stage (XIN, XIP, at a quiescent 5 uA
+set by the replica chain XIQ, XINB, XIPB and XIGP) holds IIN near 1.3 V at about 5 kohm, and two
+mirrors hand each polarity of its current to the pair's node PAIR, inverted, which the square does
+not see. The stage has no feedback loop and no cascodes, and with EN low its gate line VGN is held
+at VSS by the OFF line. Before it, the pin carried the pair's 5.3 pF and a 1 MHz sine read 43 to
+58% low at 4 uA rms; with it, the source's 2 pF no longer divides the current, and the segments'
+length sets the pole at PAIR: 3.5 um was chosen against 4.5 um by the trade between that pole and
+the mismatch.
 
 The remainder diode XQ takes its gate QG from IDIV2 through a source follower, so IDIV2 stays high
 enough for the cascodes on it. That forms a local loop, compensated by a capacitor that bypasses the
@@ -88,11 +97,12 @@ testbench, Icarus reset test or OpenROAD flow applies.
 The Verilog-A model, model/foyrms.va, writes the loop as its equations, with the CREST and CAVG
 pins, and is compiled by OpenVAF. Its parameters are never typed in: each model bench first runs
 the blocks at its own corner through the sign-off's netlist (the squarer/divider's DC transfer at
-2, 10 and 20 uA divisors on the extracted core, the filter and mirror at six DC points in each
-mode, the filter's and the mirror gate line's AC transfers, and power-down) and fits them with
-foyrms/extract.py. model_fit compares the model with the transistor loop at typical, model_check
-at 4, 20 and 40 uA rms at every corner and at 1 kHz, and model_sweep and model_crest carry the
-long records on the model alone.
+2, 10 and 20 uA divisors on the extracted core, the input pin's AC admittance and 1 and 2 MHz sines
+through it at the same divisors, the filter and mirror at six DC points in each mode, the filter's
+and the mirror gate line's AC transfers, and power-down) and fits them with foyrms/extract.py. The
+sines give the model its input pole, so it follows frequency. model_fit compares the model with the
+transistor loop at typical, model_check at 4, 20 and 40 uA rms at every corner and, at typical, at
+1 kHz and 1 MHz, and model_sweep and model_crest carry the long records on the model alone.
 
 ## Results
 

@@ -200,6 +200,13 @@ over the 299 seeds that finished, with a mean of +0.88% and extremes of -1.60% a
 1.83% over 298 seeds before. Seed 89 stopped with 'timestep too small' at node iins, 30 us after
 EN rose, so signoff reports that record as not measured.
 
+With the input stage and the 10.5u/3.5u segments of the bandwidth landing, the groups that changed
+were split again (`python3 benches/mismatch_split.py 30 -j 2 "input stage mirrors" "input stage
+bias and common gates" "pair and M3" "V2 stack"`, schematic): the stage's mirrors XAN, XON, XBP and
+XOP 0.33%, the stage's bias and common gates 0.002%, the pair and M3 0.52% (0.23% before) and the
+V2 stack 0.42% (0.17% before). The segments, at a ninth of the area, cost more than the stage. The
+whole row's 30 seeds are in the README's results.
+
 ## Remainder diode's local loop short of phase margin
 
 The local_loops bench (Tian's double injection at QG, with the RMS loop opened at the filter and Iin
@@ -327,3 +334,70 @@ At slow_cold in crest mode IDIV2 reaches only 66.9 uA on the top step of model_m
 80 uA. A straight line through that step gave kdiv2c of 0.87 and a floor of 2.4 uA, and the model
 ran away to 559 uA. The fit now leaves out steps more than 1% of full scale off the line, and the
 model does not reproduce that compression.
+
+## The loop read low at 1 MHz
+
+Before this landing a 1 MHz sine read -43 to -58% at 4 uA rms and -6 to -10.5% at 20 uA rms on the
+extracted core (the design review's bandwidth finding). The input node carried 5.3 pF of the pair's
+gates, M2's source, body and well, and M3's gates, against 30 to 44 uS, a pole at 1.2 to 1.7 MHz, and
+the source's 2 pF took 13 to 19% more of the current against the pin's 20 to 25 kohm. Two changes
+took it out: a complementary common-gate input stage ahead of the pair, so the pin is no longer the
+pair's node, and constant-sum segments of 10.5u/3.5u in place of 30u/10u, so the pair's node PAIR
+carries about a ninth of the gate area. The attempts on the way are the notes below.
+
+## Input stage: the PMOS common gate in triode
+
+The first cut of the stage held XIP's gate at VSS. With the pin near 0.5 V that left XIP in triode
+over most of the negative half, and its source impedance rose with the current, so the stage's
+transfer through the bench's source fell to |H(1 MHz)| = 0.95 (AC, schematic, typical). The gate
+line VGP is now lifted by one wide NMOS diode, XIGP, so XIP keeps VSD above its saturation voltage
+down to the pin's lowest point, and the replica XIPB sets the quiescent current.
+
+## Input stage: short mirrors out of headroom
+
+With the stage's mirrors at W/L = 1 (high overdrive, small capacitance), the diode voltages on PD
+and ND at the 57 uA peak left XON and XOP in triode where PAIR swings to its extremes. The mirrors
+went to 20u/5u (NMOS) and 20u/2.5u (PMOS), with lower overdrive.
+
+## Input stage: large mirrors too slow
+
+Mirrors of 400 um2 each, sized for the 0.3% that the plan gave the stage on the RMS's mismatch,
+carried 1.25 pF of gate on PD and ND, a pole near 7 MHz at 5 uA, and took more at 1 MHz than the
+pole of PAIR had. 100 um2 (NMOS, 20u/5u) and 50 um2 (PMOS, 20u/2.5u) put the mirror poles above
+20 MHz at the quiescent current. The stage's share of the mismatch, 0.33%, is in "Mismatch split by
+device group" above.
+
+## Input stage: cascoded mirrors out of headroom
+
+Cascoded mirrors, as the plan asked for, stopped the stage at 57 uA (the 40 uA rms peak): the
+bottom devices went into triode, since PD and ND sit within about 0.6 V of PAIR and PAIR swings from
+0.86 to 1.49 V. Without cascodes the mirrors' drain voltages differ by at most 0.6 V, which costs
+under 0.5% of gain at these lengths. The stage has no cascodes, and it is class AB: each mirror
+passes one polarity and is near off for the other half of the cycle, so its error is a gain on each
+half rather than a standing offset.
+
+## XIN out of saturation at the negative peak
+
+The headroom bench prints the stage's margins while each device carries at least 1 uA. At slow_cold
+and 40 uA rms XIN is 254 mV short of saturation at the negative peak (`signoff sim
+signoff/foyrms.toml headroom --corner slow_cold`, extracted core). XIN is a common gate, not a
+cascode: its drain current is the pin's current whatever its VDS, so the mirror still receives it,
+and the loop at slow_cold, 40 uA rms reads within the row. The margin is printed beside the row and
+not counted in it.
+
+## V2 coupling through M2's gate
+
+An AC run of the core with the loop opened at the filter showed the 1 MHz input reaching V2 through
+M2's gate-source capacitance, and predicted that holding V2 would raise the 1 MHz reading at 4 uA
+rms by about 1.3%. 3 pF of cap_cmim from V2 to VSS (XCV2 in foyrms_v2gen) was added, but the loop at
+1 MHz showed no such gain (schematic, typical), so the coupling was not what limited it. The
+capacitor is kept: it draws no current and holds V2 against the input's ripple.
+
+## Shorter segments: the zero-input output grew
+
+With 10.5u/3.5u segments the DC transfer row moved from 2.95 / 2.91 / 5.76% of full scale to
+4.84 / 2.51 / 8.04% at typical, slow_cold and fast_hot (extracted core). The zero-input quotient at
+fast_hot rose to 81, 167 and 208 nA at 2, 10 and 20 uA divisors: a shorter channel has a larger
+drain sensitivity, and the drains of M2 and S2 sit apart (the third DC transfer attempt record).
+The row already stood out of reach untrimmed, and its new figures are in signoff/pending. The loop
+rows are met, and start-up with zero input stays within its limit.
