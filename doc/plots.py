@@ -277,7 +277,7 @@ def plot_rms_frequency(errors, transistors, cavg_errors, cavg_transistors, fast_
     axes.set_xlabel("input frequency (Hz)")
     axes.set_ylabel("RMS error (%)")
     axes.grid(alpha=0.3)
-    axes.legend(fontsize="x-small")
+    axes.legend(fontsize="x-small", ncol=2, loc="lower center", bbox_to_anchor=(0.5, 1))
     save(figure, "plot_rms_frequency.png")
 
 

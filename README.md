@@ -219,9 +219,11 @@ environment are needed as well. make installs pytest, numpy and gdstk from PyPI 
 
 `make sim BENCH=NAME CORNER=NAME` runs one bench at one corner, `make signoff` runs the whole
 sign-off, `make datasheet` reruns the benches behind the datasheet's plots and redraws them (it
-installs matplotlib from PyPI into build/plotenv), `make mismatch` runs the 300-seed mismatch
+installs matplotlib from PyPI into build/plotenv), `make bandwidth` records the loop from 10 kHz to 2 MHz at
+typical into doc/bandwidth.md (19 minutes on 4 cores), `make mismatch` runs the 300-seed mismatch
 record that is too long for CI, `make mismatch-crest` the 30-seed record in crest mode, `make
-mismatch-split` splits the mismatch sigma by device group, `make forced-drains` reruns the DC
+mismatch-split` splits the mismatch sigma by device group (`python3 benches/mismatch_split.py 30
+GROUP ...` runs some groups only), `make forced-drains` reruns the DC
 transfer with XPG's and M2's drains forced to their mates, `make crossings` runs the crossings of
 the ranges, `make lvs-standin` and `make kit-rules` check the drawn core, `make layout-png` redraws
 its picture, and `.ci/run` is what CI runs. The design failures met so far are in doc/failures.md,

@@ -17,7 +17,7 @@ a capacitor there extends the input range down to tens of hertz.
  I0 ──► v2gen ──► cascode and filter biases, floor reference, divisor offset, remainder keep-alive
           │ V2 = IDIV + Ic through the turnaround
           ▼                                Isq/11 out of F (CAVG)       If = Irms/40
- IIN ──► sqdiv (pair, V2 stack, M3, summing mirror, remainder) ──► lpf ──────► mirror ──► IRMS
+ IIN ──► sqdiv (input stage, pair, V2 stack, M3, summing mirror, remainder) ──► lpf ──► mirror ──► IRMS
           ▲ ◄── IDIV2 = Irms + 2f (crest: 2 Irms + 2f) ───────────────────────┤
           └ QG from v2gen                                                       └──► IDIV to v2gen
 ```
@@ -25,8 +25,8 @@ a capacitor there extends the input range down to tens of hertz.
 The squarer/divider rests on the constant-sum principle of Bult and Wallinga. A stack of two
 diode-connected sg13_hv NMOS (S1 and S2) carries the divisor current Id and so sets a voltage V2
 equal to two gate-source voltages. The input pair M1 and M2 is wired so that its two gate-source
-voltages add up to the same V2: M1 is a diode from the input node to ground, and M2 has its gate at
-V2 and its source on the input node. The input current Iin enters that node, so I1 - I2 = Iin.
+voltages add up to the same V2: M1 is a diode from the pair's node PAIR to ground, and M2 has its gate at
+V2 and its source on PAIR. The input current Iin reaches that node, so I1 - I2 = Iin.
 For square-law devices with a fixed sum of gate-source voltages, the sum of the currents is
 
     S = I1 + I2 = 2 Id + Iin^2 / (8 Id)    for |Iin| <= 4 Id
@@ -55,6 +55,16 @@ about 30 nA to IDIV and 2f to IDIV2, so the divisor never reaches zero while the
 exact. The remainder diode takes its gate from IDIV2 through a source follower, which keeps the
 cascodes on IDIV2 in saturation, and a 0.44 uA keep-alive holds it on at every zero crossing of the
 input, with its 1:11 copy handed back to F.
+
+The input current does not enter PAIR straight from the pin. A complementary common-gate stage
+holds the pin IIN near 1.3 V at about 5 kohm: the NMOS XIN and the PMOS XIP have their sources on
+IIN and run at a quiescent 5 uA, set by a replica chain from the PBIAS line. Current out of the pin
+flows through XIN, current into it through XIP, and two mirrors (XAN to XON and XBP to XOP) hand
+each polarity to PAIR. The stage inverts the input, which the square does not see, and it has no
+feedback loop, so it stays resistive at high frequency. The pair's own capacitance now sits on
+PAIR, away from the source's 2 pF, and the constant-sum devices are short (two 10.5u/3.5u segments
+in series each), so the pole at PAIR stays well above 1 MHz. With EN low the OFF line holds the
+stage's NMOS gate line at VSS and PBIAS goes to VDD, so the stage draws nothing.
 
 ### Crest mode
 
@@ -93,7 +103,7 @@ logic testbench, Icarus reset test or OpenROAD flow applies.
 |---|---|---|---|
 | VDD | supply | 2.7 to 3.6 V | corner supply |
 | VSS | ground | 0 V | |
-| IIN | bipolar current in | 4 to 40 uA rms, peak below twice the output, pin near 0.9 V | current source with 20 Mohm and 2 pF to VSS |
+| IIN | bipolar current in, about 5 kohm | 4 to 40 uA rms, peak below twice the output, pin near 1.3 V (1.0 V at fast_hot, 1.5 V at slow_cold) | current source with 20 Mohm and 2 pF to VSS |
 | I0 | reference current in | 5 uA, pin near 1 V | 5 uA source with 10 Mohm and 1 pF |
 | EN | logic in, high enables | 0 or VDD | 1 kohm source, 10 ns edges |
 | CREST | logic in, high selects crest mode | 0 or VDD, ignored while EN is low | 1 kohm source, 10 ns edges |
