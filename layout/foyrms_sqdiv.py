@@ -17,11 +17,11 @@ CELL = "foyrms_sqdiv"
 # The schematic's w is their product and its ng is fingers times units.
 SIZES = {
     "SEGMENT": (5.25, 3.5, 2, 1),  # each half of M1, M2, S1, S2, M3, M3C
-    "XP": (10.0, 3.0, 2, 48),      # XP1, XP2
+    "XP": (10.0, 4.0, 2, 64),      # XP1, XP2
     "XPC": (10.0, 2.0, 2, 8),      # XP1C, XP2C
     "XQCC": (8.0, 2.0, 22, 1),
-    "XQ": (8.0, 10.0, 1, 11),
-    "XQO": (8.0, 10.0, 1, 1),
+    "XQ": (16.0, 10.0, 1, 11),
+    "XQO": (16.0, 10.0, 1, 1),
     "XQC": (8.0, 2.0, 2, 1),
     "XIN": (10.0, 1.0, 2, 1),      # XIN, XINB
     "XIP": (10.0, 1.0, 4, 1),      # XIP, XIPB
@@ -31,7 +31,7 @@ SIZES = {
     "XAN": (10.0, 5.0, 2, 1),      # XAN, XON
     "XBP": (10.0, 2.5, 2, 1),      # XBP, XOP
 }
-XP_ROWS = 6
+XP_ROWS = 8
 SEGMENTS = ["XS2A", "XS2B", "XS1A", "XS1B", "XM1A", "XM1B", "XM2A", "XM2B", "XM3A", "XM3B", "XM3CA", "XM3CB"]
 TABLE_OF = ({name: "SEGMENT" for name in SEGMENTS}
             | {name: name for name in ("XQCC", "XQ", "XQO", "XQC", "XIN", "XIP", "XIGP", "XIQ", "XSGN", "XAN", "XBP")}

@@ -52,24 +52,24 @@ XM3CB M3CM V2 M3D M3D sg13_hv_nmos w=10.5u l=3.5u ng=2 as=3.57e-12 ad=3.57e-12 p
 XISO3C M3D VDD VSS isolbox l=7.495e-6 w=117.905e-6  $ isolated p-well of M3C, area and perimeter as drawn
 
 * summing mirror, S = I1 + I2
-XP1 SUMS PSUM VDD VDD sg13_hv_pmos w=960u l=3u ng=96 as=3.264e-10 ad=3.264e-10 ps=1921.36u pd=1921.36u  $ W/L 320 keeps PSUM high at the 60 uA peak, L=3u for matching
+XP1 SUMS PSUM VDD VDD sg13_hv_pmos w=1280u l=4u ng=128 as=4.352e-10 ad=4.352e-10 ps=2561.36u pd=2561.36u  $ W/L 320 keeps PSUM high at the 60 uA peak, 5120 um2 for matching
 XP1C PSUM PCAS SUMS VDD sg13_hv_pmos w=160u l=2u ng=16 as=5.44e-11 ad=5.44e-11 ps=321.36u pd=321.36u  $ cascoded diode, equal VSD on both sides
-XP2 COPYS PSUM VDD VDD sg13_hv_pmos w=960u l=3u ng=96 as=3.264e-10 ad=3.264e-10 ps=1921.36u pd=1921.36u  $ 1:1 copy of S
+XP2 COPYS PSUM VDD VDD sg13_hv_pmos w=1280u l=4u ng=128 as=4.352e-10 ad=4.352e-10 ps=2561.36u pd=2561.36u  $ 1:1 copy of S
 XP2C IDIV2 PCAS COPYS VDD sg13_hv_pmos w=160u l=2u ng=16 as=5.44e-11 ad=5.44e-11 ps=321.36u pd=321.36u  $ same as XP1C
 
 * remainder Isq = S - IDIV2
 * XQ's gate QG is driven from IDIV2 by the follower in foyrms_v2gen, one VGS lower, so IDIV2 stays
 * near 1.2 V when Isq is small and the IDIV2 sink keeps its cascode saturated.
 XQCC IDIV2 NCAS QD VSS sg13_hv_nmos w=176u l=2u ng=22 as=5.984e-11 ad=5.984e-11 ps=353.36u pd=353.36u  $ XQ and XQO see the same VDS
-XQ QD QG VSS VSS sg13_hv_nmos w=88u l=10u ng=11 as=2.992e-11 ad=2.992e-11 ps=177.36u pd=177.36u  $ 11 units of 8/10, one more than 10 for the measured square-law excess
-XQO FOUT QG VSS VSS sg13_hv_nmos w=8u l=10u ng=1 as=2.72e-12 ad=2.72e-12 ps=17.36u pd=17.36u  $ 1 unit, Isq/11; 80 um2 for matching
+XQ QD QG VSS VSS sg13_hv_nmos w=176u l=10u ng=11 as=5.984e-11 ad=5.984e-11 ps=353.36u pd=353.36u  $ 11 units of 16/10, one more than 10 for the measured square-law excess
+XQO FOUT QG VSS VSS sg13_hv_nmos w=16u l=10u ng=1 as=5.44e-12 ad=5.44e-12 ps=33.36u pd=33.36u  $ 1 unit, Isq/11; 160 um2 for matching
 XQC F NCAS FOUT VSS sg13_hv_nmos w=16u l=2u ng=2 as=5.44e-12 ad=5.44e-12 ps=33.36u pd=33.36u  $ 1/11 of XQCC: low VGS, so XQO keeps its VDS at the Isq peak
 
 * crest units
 * With the divisor at Irms a second copy doubles the draw from F, and a twelfth diode unit takes
 * out the larger square-law excess of peaks below 1.5 divisors. Their gate line QG2 is switched
 * between QG and VSS in foyrms_pdown. XQO2 has its own cascode so XQO's VDS does not move.
-XQX QD QG2 VSS VSS sg13_hv_nmos w=8u l=10u ng=1 as=2.72e-12 ad=2.72e-12 ps=17.36u pd=17.36u  $ twelfth unit of XQ: output scaled by sqrt(11/12)
-XQO2 FOUT2 QG2 VSS VSS sg13_hv_nmos w=8u l=10u ng=1 as=2.72e-12 ad=2.72e-12 ps=17.36u pd=17.36u  $ same unit as XQO
+XQX QD QG2 VSS VSS sg13_hv_nmos w=16u l=10u ng=1 as=5.44e-12 ad=5.44e-12 ps=33.36u pd=33.36u  $ twelfth unit of XQ: output scaled by sqrt(11/12)
+XQO2 FOUT2 QG2 VSS VSS sg13_hv_nmos w=16u l=10u ng=1 as=5.44e-12 ad=5.44e-12 ps=33.36u pd=33.36u  $ same unit as XQO
 XQC2 F NCAS FOUT2 VSS sg13_hv_nmos w=16u l=2u ng=2 as=5.44e-12 ad=5.44e-12 ps=33.36u pd=33.36u  $ same as XQC
 .ends foyrms_sqdiv

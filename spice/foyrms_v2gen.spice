@@ -43,7 +43,7 @@ XCV2 V2 VSS cap_cmim w=44.7e-6 l=44.7e-6  $ 3 pF: the core's M2 gate-source capa
 * diode's loop stays a one-pole loop up to the largest remainder.
 XQF VDD IDIV2 QG VSS sg13_hv_nmos w=10u l=2u ng=1 as=3.4e-12 ad=3.4e-12 ps=21.36u pd=21.36u  $ wide for a low VGS
 XQB QG NCAS VSS VSS sg13_hv_nmos w=5.4u l=10u ng=6 as=1.836e-12 ad=1.836e-12 ps=12.16u pd=12.16u  $ 6 copies of the NCAS diode, 6 uA
-XCFF IDIV2 QG cap_cmim w=40e-6 l=40e-6  $ 2.4 pF, about the gate load of XQ and XQO
+XCFF IDIV2 QG cap_cmim w=56.6e-6 l=56.6e-6  $ 4.8 pF, about the gate load of XQ and XQO
 XCREM IDIV2 VSS cap_cmim w=36.5e-6 l=36.5e-6  $ 2 pF: 55 degrees or more from the least to the clipped remainder
 
 * remainder keep-alive
