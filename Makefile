@@ -82,25 +82,29 @@ datasheet: model layout-png extract
 ci:
 	.ci/run
 
-# the squarer/divider core, drawn with gdstk (the GDS stays in build/)
+# the drawn blocks, each by its own script with gdstk (the GDS stays in build/)
+DRAWN := foyrms_sqdiv
+# drawn blocks whose schematic holds isolbox lines, which signoff's LVS cannot read
+ISOLATED := foyrms_sqdiv
+
 layout: venv
-	python3 layout/foyrms_sqdiv.py
+	set -e; for cell in $(DRAWN); do python3 layout/$$cell.py; done
 
 # KLayout renders the picture, so this runs in the EDA Python
 layout-png: layout
 	$(PYTHON_EXE) layout/plot_layout.py
 
-# Magic's netlist of the core plus its isolated wells, for signoff/foyrms_sqdiv.toml
+# Magic's netlist of each drawn block, its fingers merged, plus its isolated wells
 extract: layout venv
-	python3 layout/extract_isolbox.py
+	set -e; for cell in $(DRAWN); do python3 layout/extract_isolbox.py $$cell; done
 
 # LVS against the schematic less its isolbox lines, and the wells counted against them
 lvs-standin: layout venv
-	python3 layout/lvs_standin.py
+	set -e; for cell in $(ISOLATED); do python3 layout/lvs_standin.py $$cell; done
 
-# latch-up tie distance and wide-line spaces of the core, for the datasheet
+# latch-up tie distance and wide-line spaces of each drawn block, for the datasheet
 kit-rules: layout venv
-	python3 layout/kit_rules.py build/gds/foyrms_sqdiv.gds
+	set -e; for cell in $(DRAWN); do python3 layout/kit_rules.py build/gds/$$cell.gds; done
 
 clean:
 	rm -rf build spec

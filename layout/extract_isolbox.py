@@ -1,5 +1,8 @@
 #!/usr/bin/env python3
-"""Magic's extraction of foyrms_sqdiv, its fingers merged, with an isolbox line added for every drawn isolated p-well."""
+"""Magic's extraction of a drawn block, its fingers merged, with an isolbox line added for every drawn isolated p-well.
+
+    python3 layout/extract_isolbox.py [CELL]      (foyrms_sqdiv by default)
+"""
 
 import math
 import pathlib
@@ -13,7 +16,7 @@ import gdstk
 from merge_fingers import NetlistError, merge_fingers, mos_count
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-CELL = "foyrms_sqdiv"
+CELL = sys.argv[1] if len(sys.argv) > 1 else "foyrms_sqdiv"
 CONFIG = ROOT / f"signoff/{CELL}.toml"
 SCHEMATIC = ROOT / f"spice/{CELL}.spice"
 GDS = ROOT / f"build/gds/{CELL}.gds"
@@ -84,7 +87,10 @@ def box_size(area, perimeter):
 
 
 def main():
-    config = write_twin()
+    if not CONFIG.exists():
+        fail(f"{CONFIG.relative_to(ROOT)} is missing")
+    # Magic's match needs a schematic that signoff's LVS can read
+    config = write_twin() if isolbox_lines(SCHEMATIC) else CONFIG.relative_to(ROOT)
     run = subprocess.run(["signoff", "extract", str(config), CELL], cwd=ROOT, text=True, capture_output=True)
     print(run.stdout.strip())
     if run.returncode != 0 or not EXTRACTED.exists():
@@ -116,8 +122,9 @@ def main():
         lines.append(f"XISO{index} {spelled[net.upper()]} VDD VSS isolbox l={length:.3f}e-6 w={width:.3f}e-6")
         print(f"{net}: p-well {area:.1f} um2, perimeter {perimeter:.1f} um, isolbox {width:.3f} x {length:.3f} um")
     head, tail = text.rsplit(".ends", 1)
-    WITH_WELLS.write_text(head + "* isolated p-wells, from the drawn NWell holes over nBuLay\n"
-                          + "\n".join(lines) + "\n.ends" + tail)
+    if lines:
+        head += "* isolated p-wells, from the drawn NWell holes over nBuLay\n" + "\n".join(lines) + "\n"
+    WITH_WELLS.write_text(head + ".ends" + tail)
     print(f"wrote {WITH_WELLS.relative_to(ROOT)}")
 
 

@@ -1,5 +1,8 @@
 #!/usr/bin/env python3
-"""LVS of foyrms_sqdiv against its schematic less the isolbox lines, and the isolated wells against the isolbox lines."""
+"""LVS of a drawn block against its schematic less the isolbox lines, and the isolated wells against the isolbox lines.
+
+    python3 layout/lvs_standin.py [CELL]      (foyrms_sqdiv by default)
+"""
 
 import json
 import subprocess
