@@ -1,5 +1,10 @@
 FoyRMS low-pass filter loaded by the mirror, AC current transfer
 
+* the neighbours' schematics, for the filter's own configuration (a configuration that lists
+* them simulates its own copies instead)
+.include spice/foyrms_v2gen.spice
+.include spice/foyrms_mirror.spice
+
 VDD VDD 0 {vdd}
 XGEN VDD 0 I0 IDIV V2 NCAS PCAS PBIAS IB IFLOOR IDIV2 QG F VDD foyrms_v2gen
 XLPF VDD 0 F IF IB PG NG V2P foyrms_lpf

@@ -134,3 +134,12 @@ def test_fingers_with_and_without_areas_fail():
     bare = "X5 A G B VSS sg13_hv_nmos w=10u l=2u pre_layout=0\n"
     with pytest.raises(NetlistError):
         merge_fingers(HEAD + THREE[0] + bare + TAIL)
+
+
+def test_mim_and_rhigh_lines_pass_unchanged():
+    text = (Path(__file__).parent / "cases" / "lpf_passives.spice").read_text()
+    merged = merge_fingers(text)
+    passive = [line for line in text.splitlines() if "cap_cmim" in line or "rhigh" in line]
+    assert [line for line in merged.splitlines() if "cap_cmim" in line or "rhigh" in line] == passive
+    assert mos_count(text) == 2
+    assert mos_count(merged) == 1
