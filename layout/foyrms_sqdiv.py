@@ -21,11 +21,11 @@ CELL = "foyrms_sqdiv"
 # The schematic's w is their product and its ng is fingers times units.
 SIZES = {
     "SEGMENT": (5.25, 3.5, 2, 1),  # each half of M1, M2, S1, S2, M3, M3C
-    "XP": (10.0, 3.0, 2, 48),      # XP1, XP2
+    "XP": (10.0, 4.0, 2, 64),      # XP1, XP2
     "XPC": (10.0, 2.0, 2, 8),      # XP1C, XP2C
     "XQCC": (8.0, 2.0, 22, 1),
-    "XQ": (8.0, 10.0, 1, 11),
-    "XQO": (8.0, 10.0, 1, 1),
+    "XQ": (16.0, 10.0, 1, 11),
+    "XQO": (16.0, 10.0, 1, 1),
     "XQC": (8.0, 2.0, 2, 1),
     "XIN": (10.0, 1.0, 2, 1),      # XIN, XINB
     "XIP": (10.0, 1.0, 4, 1),      # XIP, XIPB
@@ -42,7 +42,7 @@ TABLE_OF = ({name: "SEGMENT" for name in SEGMENTS}
                "XINB": "XIN", "XIPB": "XIP", "XON": "XAN", "XOP": "XBP"})
 PORTS = ["VDD", "VSS", "IIN", "V2", "IDIV2", "F", "NCAS", "PCAS", "PSUM", "QG", "QG2", "PBIAS", "OFF"]
 
-XP_ROWS = 6
+XP_ROWS = 8
 
 # netlist check
 
