@@ -1,5 +1,11 @@
 FoyRMS power-down supply current, I0 off, Iin 0 then +20 uA then -20 uA
 .include spice/foyrms.spice
+* The other blocks' schematics, for the power-down block's own configuration. A configuration
+* that lists a block simulates its own netlist of it in place of these.
+.include spice/foyrms_v2gen.spice
+.include spice/foyrms_sqdiv.spice
+.include spice/foyrms_lpf.spice
+.include spice/foyrms_mirror.spice
 .include benches/ports.inc
 .param crest=0
 

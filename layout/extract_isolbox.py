@@ -22,6 +22,7 @@ SCHEMATIC = ROOT / f"spice/{CELL}.spice"
 GDS = ROOT / f"build/gds/{CELL}.gds"
 TWIN = ROOT / f"build/lvs/{CELL}.spice"
 TWIN_CONFIG = ROOT / f"build/lvs/{CELL}_twin.toml"
+MAGIC_CONFIG = ROOT / f"build/extracted/{CELL}_magic.toml"
 EXTRACTED = ROOT / f"build/extracted/{CELL}.spice"
 WITH_WELLS = ROOT / f"build/extracted/{CELL}_iso.spice"
 NWELL, NBULAY, TEXT = (31, 0), (32, 0), (63, 0)
@@ -38,21 +39,28 @@ def isolbox_lines(path):
     return [ISOLBOX.match(line) for line in path.read_text().splitlines() if ISOLBOX.match(line)]
 
 
+def write_config(path, name, schematic):
+    """The block's configuration without its extracted key, so that signoff extract runs Magic rather than copying ours."""
+    config = tomllib.loads(CONFIG.read_text())
+    library = config["library"]
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(
+        f'include = "{config["include"]}"\n'
+        f'name = "{name}"\n\n[library]\ncells = ["{CELL}"]\n'
+        f'layout = "{library["layout"]}"\nschematic = "{schematic.relative_to(ROOT)}"\n'
+        f'parasitics = "{library.get("parasitics", "c")}"\n')
+    return path.relative_to(ROOT)
+
+
 def write_twin():
     """The schematic less its isolbox lines, and a configuration that names it, for Magic's match."""
     text = SCHEMATIC.read_text()
     twin = "\n".join(line for line in text.splitlines() if not ISOLBOX.match(line)) + "\n"
     if twin == text:
         fail(f"{SCHEMATIC.relative_to(ROOT)} holds no isolbox line")
-    library = tomllib.loads(CONFIG.read_text())["library"]
     TWIN.parent.mkdir(parents=True, exist_ok=True)
     TWIN.write_text(twin)
-    TWIN_CONFIG.write_text(
-        f'include = "{tomllib.loads(CONFIG.read_text())["include"]}"\n'
-        f'name = "{CELL}-twin"\n\n[library]\ncells = ["{CELL}"]\n'
-        f'layout = "{library["layout"]}"\nschematic = "{TWIN.relative_to(ROOT)}"\n'
-        f'parasitics = "{library.get("parasitics", "c")}"\n')
-    return TWIN_CONFIG.relative_to(ROOT)
+    return write_config(TWIN_CONFIG, f"{CELL}-twin", TWIN)
 
 
 def isolated_wells():
@@ -90,7 +98,7 @@ def main():
     if not CONFIG.exists():
         fail(f"{CONFIG.relative_to(ROOT)} is missing")
     # Magic's match needs a schematic that signoff's LVS can read
-    config = write_twin() if isolbox_lines(SCHEMATIC) else CONFIG.relative_to(ROOT)
+    config = write_twin() if isolbox_lines(SCHEMATIC) else write_config(MAGIC_CONFIG, f"{CELL}-magic", SCHEMATIC)
     run = subprocess.run(["signoff", "extract", str(config), CELL], cwd=ROOT, text=True, capture_output=True)
     print(run.stdout.strip())
     if run.returncode != 0 or not EXTRACTED.exists():
