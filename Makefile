@@ -83,9 +83,9 @@ ci:
 	.ci/run
 
 # the drawn blocks, each by its own script with gdstk (the GDS stays in build/)
-DRAWN := foyrms_sqdiv
+DRAWN := foyrms_sqdiv foyrms_mirror
 # drawn blocks whose schematic holds isolbox lines, which signoff's LVS cannot read
-ISOLATED := foyrms_sqdiv
+ISOLATED := foyrms_sqdiv foyrms_mirror
 
 layout: venv
 	set -e; for cell in $(DRAWN); do python3 layout/$$cell.py; done

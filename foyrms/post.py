@@ -165,6 +165,15 @@ def cavg_startup(folder):
     startup(folder, 40 * SETTLE_WINDOW)
 
 
+def mirror_dc(folder):
+    """Floors on IDIV and IDIV2 with no current on IF, settled at the end of the run, as magnitudes."""
+    time, (divisor, divisor2) = measure.read_columns(folder / "mirror_dc.txt", 2)
+    if not (np.all(np.isfinite(divisor)) and np.all(np.isfinite(divisor2))):
+        raise measure.MeasurementError(f"{folder / 'mirror_dc.txt'}: a value is not finite")
+    print(f"floor_na = {abs(settled_output(time, divisor)) * 1e9:.4g}")
+    print(f"floor_div2_na = {abs(settled_output(time, divisor2)) * 1e9:.4g}")
+
+
 def overload(folder):
     time, (stimulus, output) = measure.read_columns(folder / "overload.txt", 2)
     step = 2.1e-3
@@ -346,6 +355,7 @@ BENCHES = {
     "cavg_sine": cavg_sine,
     "cavg_wake": cavg_wake,
     "cavg_startup": cavg_startup,
+    "mirror_dc": mirror_dc,
     "loop_fast": loop_fast,
     "sqdiv_dc": sqdiv_dc,
     "lpf": lpf,

@@ -121,6 +121,56 @@ def test_startup_unsettled_record_fails(tmp_path):
         post.startup(tmp_path)
 
 
+def write_mirror_record(folder, floor, floor2):
+    """A mirror_dc run: EN rises at 100 us and the floors settle within a few tens of microseconds."""
+    time = np.linspace(0.0, 3e-3, 601)
+    rise = 1 - np.exp(-np.clip(time - 100e-6, 0.0, None) / 20e-6)
+    write_wrdata(folder / "mirror_dc.txt", time, floor * rise, floor2 * rise)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_mirror_dc_prints_the_floors_as_magnitudes(tmp_path, capsys, sign):
+    write_mirror_record(tmp_path, sign * 30e-9, sign * 60e-9)
+    post.mirror_dc(tmp_path)
+    values = figures(capsys.readouterr().out)
+    assert values["floor_na"] == pytest.approx(30.0, rel=1e-3)
+    assert values["floor_div2_na"] == pytest.approx(60.0, rel=1e-3)
+
+
+def test_mirror_dc_missing_record_fails(tmp_path):
+    with pytest.raises(measure.MeasurementError, match="no such file"):
+        post.mirror_dc(tmp_path)
+
+
+def test_mirror_dc_garbled_record_fails(tmp_path):
+    write_mirror_record(tmp_path, 30e-9, 60e-9)
+    path = tmp_path / "mirror_dc.txt"
+    lines = path.read_text().splitlines()
+    lines[400] = lines[400].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(measure.MeasurementError, match="not a number"):
+        post.mirror_dc(tmp_path)
+
+
+def test_mirror_dc_record_with_nan_fails(tmp_path):
+    write_mirror_record(tmp_path, 30e-9, 60e-9)
+    path = tmp_path / "mirror_dc.txt"
+    lines = path.read_text().splitlines()
+    fields = lines[500].split()
+    fields[1] = "nan"
+    lines[500] = " ".join(fields)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(measure.MeasurementError, match="not finite"):
+        post.mirror_dc(tmp_path)
+
+
+def test_mirror_dc_record_of_one_vector_fails(tmp_path):
+    time = np.linspace(0.0, 3e-3, 601)
+    write_wrdata(tmp_path / "mirror_dc.txt", time, np.full_like(time, 30e-9))
+    with pytest.raises(measure.MeasurementError, match="columns"):
+        post.mirror_dc(tmp_path)
+
+
 def write_headroom(folder, margins, stage=None):
     """Ten periods of constant margins (V) in the headroom bench's column order, V(F), the output, and the
     input stage's margin and current pairs (by default 0.4 V at 10 uA)."""
