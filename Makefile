@@ -83,7 +83,7 @@ ci:
 	.ci/run
 
 # the drawn blocks, each by its own script with gdstk (the GDS stays in build/)
-DRAWN := foyrms_sqdiv
+DRAWN := foyrms_sqdiv foyrms_v2gen
 # drawn blocks whose schematic holds isolbox lines, which signoff's LVS cannot read
 ISOLATED := foyrms_sqdiv
 

@@ -1,8 +1,9 @@
 """Headroom bench as a command: python3 -m foyrms.headroom.
 
-The deck benches/headroom.sp probes devices of the core by their schematic names. Magic numbers the
-devices of the extracted core afresh, so each probe is renamed to an extracted finger with the same
-model, gate and channel nets before the deck runs.
+The deck benches/headroom.sp probes devices of the blocks by their schematic names. Magic numbers the
+devices of an extracted block afresh, so each probe into a block of the sign-off's netlist is renamed
+to an extracted finger with the same model, gate and channel nets before the deck runs. A block
+that the configuration leaves out of its netlist is read from its schematic in spice/.
 """
 
 import os
@@ -13,9 +14,8 @@ from pathlib import Path
 from foyrms import extract, measure, post
 
 DECK = Path("benches/headroom.sp")
-SCHEMATIC = Path("spice/foyrms_sqdiv.spice")
+TOP = Path("spice/foyrms.spice")
 CORE = "foyrms_sqdiv"
-PROBE = re.compile(r"xcore\.(\w+)\.n(sg13_hv_[np]mos)")
 
 
 def instances(text, cell):
@@ -34,21 +34,56 @@ def instances(text, cell):
     return found
 
 
-def rename(deck, schematic, extracted):
+def blocks(text, top="foyrms"):
+    """Instance name -> subcircuit of every instance in the top level, names in lower case."""
+    found, inside = {}, False
+    for line in text.lower().splitlines():
+        fields = line.split("$")[0].split()
+        if not fields:
+            continue
+        if fields[0] == ".subckt":
+            inside = fields[1] == top
+        elif fields[0] == ".ends":
+            inside = False
+        elif inside and fields[0].startswith("x"):
+            found[fields[0]] = [field for field in fields if "=" not in field][-1]
+    return found
+
+
+def subcircuits(text):
+    return {line.split()[1].lower() for line in text.splitlines() if line.lower().startswith(".subckt ")}
+
+
+def rename(deck, schematic, extracted, block="xcore", cell=CORE):
+    """The deck with each probe into block moved from its schematic device to an extracted one."""
+    probe = re.compile(rf"{block}\.(\w+)\.n(sg13_hv_[np]mos)")
     renamed = {}
-    for name, _ in sorted(set(PROBE.findall(deck.lower()))):
+    for name, _ in sorted(set(probe.findall(deck.lower()))):
         if name in extracted:
             continue
         if name not in schematic:
-            raise measure.MeasurementError(f"{name} is in neither view of {CORE}")
+            raise measure.MeasurementError(f"{name} is in neither view of {cell}")
         model, drain, gate, source = schematic[name]
         match = [other for other, (m, d, g, s) in sorted(extracted.items())
                  if m == model and g == gate and {d, s} == {drain, source}]
         if not match:
             raise measure.MeasurementError(f"no extracted finger of {name} ({drain} {gate} {source})")
         renamed[name] = match[0]
-    return re.sub(r"xcore\.(\w+)\.", lambda m: f"xcore.{renamed.get(m.group(1).lower(), m.group(1))}.",
+    return re.sub(rf"{block}\.(\w+)\.", lambda m: f"{block}.{renamed.get(m.group(1).lower(), m.group(1))}.",
                   deck, flags=re.IGNORECASE)
+
+
+def prepare(body, netlist_text, read=Path.read_text):
+    """The deck body with its probes renamed, and the include lines of the blocks missing from the netlist."""
+    supplied = subcircuits(netlist_text)
+    includes = []
+    for block, cell in blocks(read(TOP)).items():
+        schematic = Path(f"spice/{cell}.spice")
+        if cell in supplied:
+            body = rename(body, instances(read(schematic), cell), instances(netlist_text, cell), block, cell)
+        else:
+            includes.append(f".include {schematic.resolve()}")
+    return body, includes
 
 
 def parameters(deck, environment):
@@ -72,9 +107,10 @@ def main():
 
     title, body = DECK.read_text().split("\n", 1)
     try:
-        body = rename(body, instances(SCHEMATIC.read_text(), CORE), instances(netlist.read_text(), CORE))
+        body, includes = prepare(body, netlist.read_text())
         body = parameters(body, os.environ)
-        extract.run_deck(folder, "headroom", f"{title}\n.include {header}\n.include {netlist}\n{body}")
+        lines = [title, f".include {header}", f".include {netlist}", *includes, body]
+        extract.run_deck(folder, "headroom", "\n".join(lines))
     except (measure.MeasurementError, extract.SimulationError) as error:
         sys.stderr.write(f"headroom: {error}\n")
         return 1

@@ -22,6 +22,7 @@ SCHEMATIC = ROOT / f"spice/{CELL}.spice"
 GDS = ROOT / f"build/gds/{CELL}.gds"
 TWIN = ROOT / f"build/lvs/{CELL}.spice"
 TWIN_CONFIG = ROOT / f"build/lvs/{CELL}_twin.toml"
+MATCH_CONFIG = ROOT / f"build/lvs/{CELL}_match.toml"
 EXTRACTED = ROOT / f"build/extracted/{CELL}.spice"
 WITH_WELLS = ROOT / f"build/extracted/{CELL}_iso.spice"
 NWELL, NBULAY, TEXT = (31, 0), (32, 0), (63, 0)
@@ -38,21 +39,32 @@ def isolbox_lines(path):
     return [ISOLBOX.match(line) for line in path.read_text().splitlines() if ISOLBOX.match(line)]
 
 
+def match_config(path, schematic, name):
+    """A configuration for Magic's match alone, naming schematic and none of the project's extracted netlists.
+
+    signoff extract stops on a configuration whose extracted netlist does not exist yet, and that
+    netlist is what this script writes.
+    """
+    config = tomllib.loads(CONFIG.read_text())
+    library = config["library"]
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(
+        f'include = "{config["include"]}"\n'
+        f'name = "{name}"\n\n[library]\ncells = ["{CELL}"]\n'
+        f'layout = "{library["layout"]}"\nschematic = "{schematic}"\n'
+        f'parasitics = "{library.get("parasitics", "c")}"\n')
+    return path.relative_to(ROOT)
+
+
 def write_twin():
     """The schematic less its isolbox lines, and a configuration that names it, for Magic's match."""
     text = SCHEMATIC.read_text()
     twin = "\n".join(line for line in text.splitlines() if not ISOLBOX.match(line)) + "\n"
     if twin == text:
         fail(f"{SCHEMATIC.relative_to(ROOT)} holds no isolbox line")
-    library = tomllib.loads(CONFIG.read_text())["library"]
     TWIN.parent.mkdir(parents=True, exist_ok=True)
     TWIN.write_text(twin)
-    TWIN_CONFIG.write_text(
-        f'include = "{tomllib.loads(CONFIG.read_text())["include"]}"\n'
-        f'name = "{CELL}-twin"\n\n[library]\ncells = ["{CELL}"]\n'
-        f'layout = "{library["layout"]}"\nschematic = "{TWIN.relative_to(ROOT)}"\n'
-        f'parasitics = "{library.get("parasitics", "c")}"\n')
-    return TWIN_CONFIG.relative_to(ROOT)
+    return match_config(TWIN_CONFIG, TWIN.relative_to(ROOT), f"{CELL}-twin")
 
 
 def isolated_wells():
@@ -90,7 +102,10 @@ def main():
     if not CONFIG.exists():
         fail(f"{CONFIG.relative_to(ROOT)} is missing")
     # Magic's match needs a schematic that signoff's LVS can read
-    config = write_twin() if isolbox_lines(SCHEMATIC) else CONFIG.relative_to(ROOT)
+    if isolbox_lines(SCHEMATIC):
+        config = write_twin()
+    else:
+        config = match_config(MATCH_CONFIG, SCHEMATIC.relative_to(ROOT), f"{CELL}-match")
     run = subprocess.run(["signoff", "extract", str(config), CELL], cwd=ROOT, text=True, capture_output=True)
     print(run.stdout.strip())
     if run.returncode != 0 or not EXTRACTED.exists():

@@ -1,4 +1,6 @@
-"""The headroom command's renaming of core probes to extracted device names."""
+"""The headroom command's renaming of probes to extracted device names, and its schematics of the blocks left out."""
+
+from pathlib import Path
 
 import pytest
 
@@ -51,3 +53,31 @@ def test_row_parameters_replace_the_deck_defaults():
 def test_row_parameter_missing_from_the_deck_fails():
     with pytest.raises(measure.MeasurementError, match="crest"):
         headroom.parameters(".param irms=40u\n", {"SIGNOFF_CREST": "1"})
+
+
+SPLIT = Path(__file__).parent / "cases/headroom_split"
+SPLIT_DECK = ("save @n.xdut.xgen.xpg.nsg13_hv_pmos[vds] @n.xdut.xgen.xnbc.nsg13_hv_nmos[vds]\n"
+              "save @n.xdut.xcore.xp1c.nsg13_hv_pmos[vds]\n")
+
+
+def read_split(path):
+    return (SPLIT / path.name).read_text()
+
+
+def test_blocks_outside_the_netlist_come_from_their_schematics():
+    body, includes = headroom.prepare(SPLIT_DECK, (SPLIT / "extracted.spice").read_text(), read_split)
+    assert "xgen.x13.nsg13_hv_pmos" in body and "xgen.x149.nsg13_hv_nmos" in body
+    assert "xcore.xp1c.nsg13_hv_pmos" in body
+    assert includes == [f".include {Path('spice/foyrms_sqdiv.spice').resolve()}"]
+
+
+def test_a_netlist_with_every_block_adds_no_include():
+    netlist = (SPLIT / "extracted.spice").read_text() + (SPLIT / "foyrms_sqdiv.spice").read_text()
+    body, includes = headroom.prepare(SPLIT_DECK, netlist, read_split)
+    assert includes == []
+    assert "xcore.xp1c." in body
+
+
+def test_a_schematic_block_in_the_netlist_keeps_its_names():
+    body, includes = headroom.prepare(SPLIT_DECK, (SPLIT / "foyrms_v2gen.spice").read_text(), read_split)
+    assert body == SPLIT_DECK
