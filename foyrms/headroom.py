@@ -56,7 +56,7 @@ def subcircuits(text):
 
 def rename(deck, schematic, extracted, block="xcore", cell=CORE):
     """The deck with each probe into block moved from its schematic device to an extracted one."""
-    probe = re.compile(rf"{block}\.(\w+)\.n(sg13_hv_[np]mos)")
+    probe = re.compile(rf"(?<=\.){block}\.(\w+)\.n(sg13_hv_[np]mos)")
     renamed = {}
     for name, _ in sorted(set(probe.findall(deck.lower()))):
         if name in extracted:
@@ -69,7 +69,7 @@ def rename(deck, schematic, extracted, block="xcore", cell=CORE):
         if not match:
             raise measure.MeasurementError(f"no extracted finger of {name} ({drain} {gate} {source})")
         renamed[name] = match[0]
-    return re.sub(rf"{block}\.(\w+)\.", lambda m: f"{block}.{renamed.get(m.group(1).lower(), m.group(1))}.",
+    return re.sub(rf"(?<=\.){block}\.(\w+)\.", lambda m: f"{block}.{renamed.get(m.group(1).lower(), m.group(1))}.",
                   deck, flags=re.IGNORECASE)
 
 

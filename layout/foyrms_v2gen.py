@@ -8,8 +8,8 @@ import sys
 
 import gdstk
 
-from primitives import (CONT_SIZE, GRID, ISLAND_GAP, M1_W, METAL1, METAL2, METAL3, NWELL, THICKOX, VIA1, VIA2,
-                        VIA_SIZE, WELL_SPACE, Drawing, alternate, dummy, group, island, row_height, snap)
+from primitives import (GRID, METAL1, METAL2, METAL3, NWELL, THICKOX, VIA1, VIA2, VIA_SIZE, WELL_SPACE, Drawing,
+                        alternate, dummy, group, island, row_height, snap)
 import primitives
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -66,6 +66,10 @@ BIAS_ROWS = 5
 
 # netlist check
 
+def microns(text):
+    return float(text[:-1]) if text.lower().endswith("u") else float(text) * 1e6
+
+
 def check_netlist():
     primitives.check_netlist(NETLIST, SIZES, TABLE_OF, ROOT)
 
@@ -74,7 +78,7 @@ def check_netlist():
         fields = line.split("$")[0].split()
         if len(fields) >= 4 and fields[0].upper().startswith("X") and fields[3] == "cap_cmim":
             values = dict(re.findall(r"(\w+)=([\w.+-]+)", line.split("$")[0]))
-            found[fields[0]] = (float(values["w"]) * 1e6, float(values["l"]) * 1e6, fields[1], fields[2])
+            found[fields[0]] = (microns(values["w"]), microns(values["l"]), fields[1], fields[2])
     problems = [name for name in CAPS if name not in found]
     for name, (width, length, top, bottom) in found.items():
         if name not in CAPS:

@@ -134,3 +134,11 @@ def test_fingers_with_and_without_areas_fail():
     bare = "X5 A G B VSS sg13_hv_nmos w=10u l=2u pre_layout=0\n"
     with pytest.raises(NetlistError):
         merge_fingers(HEAD + THREE[0] + bare + TAIL)
+
+
+def test_mim_devices_pass_unmerged():
+    text = (Path(__file__).parent / "cases/mim_extracted.spice").read_text()
+    merged = merge_fingers(text)
+    capacitors = [line for line in text.splitlines() if "cap_cmim" in line]
+    assert [line for line in merged.splitlines() if "cap_cmim" in line] == capacitors
+    assert mos_count(text) == 2 and mos_count(merged) == 1
