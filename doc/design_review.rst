@@ -414,8 +414,11 @@ are from this landing with the core extracted, unless a row says schematic.
      - loop_fast at every corner, whose post prints the pin's share of the applied current (99.8%
        at 4 uA rms at typical); the input pole that model_check and model_fit fit at each corner
        from model_input's 1 and 2 MHz sines through the bench's source, which holds the stage and
-       the pair together (8.0, 14.4 and 17.5 MHz at 2, 10 and 20 uA divisors at typical, so
-       \|H(1 MHz) - 1\| is 0.8% at the smallest divisor).
+       the pair together. At 2, 10 and 20 uA divisors it is 8.0, 14.4 and 17.5 MHz at typical,
+       8.3, 13.8 and 16.1 MHz at slow_cold, and 6.8, 12.3 and 14.5 MHz at fast_hot (the CI run's
+       model_check cards), so \|H(1 MHz) - 1\| is 0.8%, 0.7% and 1.07% at the smallest divisor:
+       the plan's 1% is missed at fast_hot by that divisor, which the loop sets at 4 uA rms, and
+       loop_fast holds there at -0.67%.
    * - B2
      - Every DC current that reaches the pair's node is read as RMS with zero input.
      - Breaks startup_zero.
@@ -424,25 +427,29 @@ are from this landing with the core extracted, unless a row says schematic.
        near 1.0 V at fast_hot and draws 50 nA from the bench's 20 Mohm. With the mirrors' own
        offset of 39 nA, 89 nA reaches PAIR at fast_hot (operating point, schematic), over the plan's
        60 nA.
-     - startup_zero at every corner (met); crest_startup, which was already over its limit at
-       fast_hot before the stage and is further over now (signoff/pending).
+     - startup_zero at every corner (91.4, 59.0 and 164.9 nA at typical, slow_cold and fast_hot,
+       met); crest_startup, which was already over its limit at fast_hot before the stage and is
+       further over now, at 322.8 nA (signoff/pending).
    * - B3
      - At slow_cold and 4 uA rms the static error is already about -2.5%, so the pole and the
        stage must cost less than 1.5% more.
      - The 1 MHz target out of reach as planned.
      - Segments of 3.5 um rather than 4.5 um, and the stage's mirrors small enough to put their
        poles above 20 MHz.
-     - loop_fast on the extracted core at every corner: -4.14% at slow_cold, 4 uA rms, the worst
+     - loop_fast on the extracted core at every corner: -4.13% at slow_cold, 4 uA rms, the worst
        of the nine points.
    * - B4
      - Shorter segments and the stage's mirrors add to the mismatch.
      - Breaks rms_mismatch.
-     - The mismatch row wins: the segment length was chosen from 30-seed runs at 3.5 and 4.5 um
-       (1.14% and 1.05%, schematic). The stage's mirrors carry no cascodes, which ran out of
+     - The mismatch row wins. With 3.5 um segments the extracted core's 30 seeds read 1.54%, so
+       the two largest groups off the input's path were enlarged: the summing mirror to 1280u/4u
+       and the remainder diode's units to 16u/10u, with CFF doubled to 4.8 pF for the larger gate
+       on QG (the earlier W4 case). The stage's mirrors carry no cascodes, which ran out of
        headroom at the 57 uA peak (design failures, "Input stage: cascoded mirrors out of
-       headroom").
+       headroom", and "Mismatch row missed with the shorter segments").
      - rms_mismatch with its 30 seeds; the mismatch split with the stage in (the stage's mirrors
-       0.33%, its bias and common gates 0.002%, schematic, 30 seeds each).
+       0.33%, its bias and common gates 0.002%, the pair and M3 0.52%, the V2 stack 0.42%,
+       schematic, 30 seeds each, run before the summing mirror and remainder grew); local_loops.
    * - B5
      - A change to the core that is not drawn in the same landing leaves CI judging a stale core.
      - Met rows fail, or CI stops.

@@ -401,7 +401,8 @@ def main():
             figures.append((f"transistor_error_pct_{corner}_{level}u", error))
     figures.append(("model_within_5pct_above_hz", lowest_passing_frequency(FREQUENCIES, frequency_errors)))
     figures.append(("model_cavg_within_5pct_above_hz", lowest_passing_frequency(CAVG_FREQUENCIES, cavg_errors)))
-    upper = [(frequency, error) for frequency, error in zip(FREQUENCIES, frequency_errors) if frequency >= CHECK_HZ]
+    # the upper edge, searched from 10 kHz, where the low-frequency edge is well behind
+    upper = [(frequency, error) for frequency, error in zip(FREQUENCIES, frequency_errors) if frequency >= 1e4]
     highest, top = highest_holding_frequency(*[list(values) for values in zip(*upper)])
     figures.append(("model_within_5pct_up_to_hz" + ("_top_of_points" if top else ""), highest))
     for corner in CORNERS:

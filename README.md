@@ -117,50 +117,54 @@ the specification. The datasheet (doc/datasheet.md) adds the plots and the known
 
 | row | limit | typical | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|
-| RMS error, 10 kHz sine, 4 uA rms | within 5% | -1.01% | -2.45% | +1.03% | met |
-| RMS error, 10 kHz sine, 20 uA rms | within 5% | +0.78% | +0.66% | +0.69% | met |
-| RMS error, 10 kHz sine, 40 uA rms | within 5% | -0.19% | +0.01% | -1.94% | met |
-| RMS error mismatch sigma, 20 uA rms, 30 samples | at most 1.5% | 0.83% | | | met |
-| DC transfer, worst over 2, 10 and 20 uA divisors | at most 2% FS | 2.95% | 2.91% | 5.76% | out of reach untrimmed |
-| Clip reversal up to 8 times the divisor | at most 0.1% FS | 0.0002% | 0.0001% | 0.0007% | met |
-| Saturation margin at 40 uA rms | at least 150 mV | | 160.6 mV | | met |
-| Local loop phase margin, 4 and 40 uA rms | at least 45 deg | 56.7 deg | 58.3 deg | 55.0 deg | met |
-| Local loop gain margin, 4 and 40 uA rms | at least 10 dB | 19.95 dB | 20.04 dB | 19.93 dB | met |
+| RMS error, 10 kHz sine, 4 uA rms | within 5% | -0.46% | -2.66% | +1.82% | met |
+| RMS error, 10 kHz sine, 20 uA rms | within 5% | +0.64% | +0.04% | +0.62% | met |
+| RMS error, 10 kHz sine, 40 uA rms | within 5% | -0.66% | -0.89% | -2.34% | met |
+| RMS error mismatch sigma, 20 uA rms, 30 samples | at most 1.5% | 1.12% | | | met |
+| DC transfer, worst over 2, 10 and 20 uA divisors | at most 2% FS | 4.85% | 2.50% | 8.01% | out of reach untrimmed |
+| Clip reversal up to 8 times the divisor | at most 0.1% FS | 0.0030% | 0.0028% | 0.0037% | met |
+| Saturation margin at 40 uA rms | at least 150 mV | | 166.6 mV | | met |
+| Local loop phase margin, 4 and 40 uA rms | at least 45 deg | 56.4 deg | 55.3 deg | 58.7 deg | met |
+| Local loop gain margin, 4 and 40 uA rms | at least 10 dB | 17.14 dB | 17.04 dB | 17.36 dB | met |
 | Filter pole | 1 to 3 kHz | 1689 Hz | 1162 Hz | 2544 Hz | met |
 | Filter capacitance | at most 150 pF | 145.1 pF | | | met |
-| Wake-up, distance from final at 3 ms | at most 5% | 5e-6% | 3e-6% | 3e-7% | met |
-| Start-up with zero input | at most 200 nA | 52.0 nA | 33.7 nA | 119.1 nA | met |
-| Overload recovery, 3 ms after the step | at most 5% | 5e-7% | 5e-6% | 2e-7% | met |
-| Loop step overshoot | at most 5% | 3e-6% | 7e-7% | 1e-7% | met |
-| Power-down supply current | at most 200 nA | | | 39.3 nA | met |
-| Active supply current | at most 250 uA | 86.0 uA | | | met |
-| Model against transistors, 20 uA rms | within 2% | 0.28% | | | met |
-| RMS error from 2 to 40 uA rms, model (stretch) | within 10% | 6.13% | 8.62% | 2.67% | met |
-| RMS error, crest factor 3 at 10 uA rms, model in crest mode (stretch) | within 5% | 5.41% | 0.51% | 4.12% | missed at typical |
+| Wake-up, distance from final at 3 ms | at most 5% | 8e-6% | 1e-6% | 1e-7% | met |
+| Start-up with zero input | at most 200 nA | 91.4 nA | 59.0 nA | 164.9 nA | met |
+| Overload recovery, 3 ms after the step | at most 5% | 4e-7% | 7e-6% | 1e-7% | met |
+| Loop step overshoot | at most 5% | 7e-5% | 5e-7% | 3e-6% | met |
+| Power-down supply current | at most 200 nA | | | 32.9 nA | met |
+| Active supply current | at most 250 uA | 111.7 uA | | | met |
+| Model against transistors, 20 uA rms | within 2% | 0.08% | | | met |
+| RMS error from 2 to 40 uA rms, model (stretch) | within 10% | 3.18% | 7.34% | 2.88% | met |
+| RMS error, crest factor 3 at 10 uA rms, model in crest mode (stretch) | within 5% | 6.07% | 0.18% | 11.41% | missed at typical and fast_hot |
 
-The rows of our own hold the specification's limits against the options, on transistors with the
-core extracted unless they say model. They are stretch rows and gate nothing.
+The rows of our own hold the specification's limits against the options and at converter
+frequencies, on transistors with the core extracted unless they say model. loop_fast binds, since
+it is met. The others are stretch rows and gate nothing.
 
 | row | limit | typical | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|
-| Crest mode, 10 kHz sine, 4, 10 and 20 uA rms | within 5% | -2.03 to +0.68% | -3.61 to -1.98% | -1.53 to +3.82% | met |
-| Crest mode, pulses of crest factor 3, 10 uA rms, either polarity | within 5% | +7.48%, +8.28% | +1.66%, +2.29% | +7.66%, +15.27% | missed |
-| The same pulses with 1 nF on CAVG | within 5% | -3.34%, -2.65% | -5.88%, -5.28% | -3.80%, -0.64% | missed at slow_cold |
-| Crest mode, start-up with zero input | at most 200 nA | 83.5 nA | 45.9 nA | 225.2 nA | missed at fast_hot |
-| Crest mode, saturation margin, pulses of either sign peaking at 60 uA | at least 150 mV | | 150.3 mV | | met |
-| CREST raised and lowered while enabled, distance from final 3 ms later | at most 5% | 6e-6% | 4e-6% | 3e-7% | met |
-| Power-down supply current with CREST high | at most 200 nA | | | 39.5 nA | met |
-| 10 nF on CAVG, 50 Hz sine, 20 uA rms | within 5% | -1.27% | -0.63% | -2.56% | met |
-| 10 nF on CAVG, wake-up to within 5% of final | at most 210 ms | 15 ms | | | met |
-| 10 nF on CAVG, start-up with zero input | at most 200 nA | | | 119.1 nA | met |
-| Model against transistors, 4, 20 and 40 uA rms, and 1 kHz at typical | within 2% | 0.47% | 0.48% | 0.74% | met |
+| RMS error, 1 MHz sine, 4, 20 and 40 uA rms | within 5% | -2.24 to -0.67% | -4.13 to -1.03% | -3.89 to -0.67% | met |
+| Crest mode, 10 kHz sine, 4, 10 and 20 uA rms | within 5% | -1.84 to +3.33% | -5.11 to -2.08% | -0.72 to +7.68% | missed at slow_cold and fast_hot |
+| Crest mode, pulses of crest factor 3, 10 uA rms, either polarity | within 5% | +8.52%, +8.75% | +0.83%, +1.14% | +15.42%, +11.02% | missed |
+| The same pulses with 1 nF on CAVG | within 5% | -1.83%, -1.69% | -6.54%, -6.32% | +0.95%, -1.03% | missed at slow_cold |
+| Crest mode, start-up with zero input | at most 200 nA | 160.8 nA | 91.1 nA | 322.8 nA | missed at fast_hot |
+| Crest mode, saturation margin, pulses of either sign peaking at 60 uA | at least 150 mV | | 186.5 mV | | met |
+| CREST raised and lowered while enabled, distance from final 3 ms later | at most 5% | 7e-6% | 6e-6% | 2e-7% | met |
+| Power-down supply current with CREST high | at most 200 nA | | | 33.1 nA | met |
+| 10 nF on CAVG, 50 Hz sine, 20 uA rms | within 5% | -1.37% | -1.24% | -2.55% | met |
+| 10 nF on CAVG, wake-up to within 5% of final | at most 210 ms | 16 ms | | | met |
+| 10 nF on CAVG, start-up with zero input | at most 200 nA | | | 164.9 nA | met |
+| Model against transistors, 4, 20 and 40 uA rms, and 1 kHz and 1 MHz at typical | within 2% | 0.16% | 0.24% | 0.48% | met |
 
-In crest mode a sine reads within 5% from 4 to 20 uA rms at every corner, and the mismatch sigma at
-20 uA rms is 1.48% over 30 seeds (`make mismatch-crest`). Pulse trains read high with CAVG open,
-because the filter pole near 1.7 kHz lets the divisor sag between pulses 100 us apart. With 1 nF
-on CAVG they read within 5% at typical and fast_hot, and 5.3 to 5.9% low at slow_cold. The crest
-mode's zero-input output is about twice the default mode's, 225 nA at fast_hot. These misses are
-recorded in signoff/pending.
+In crest mode a sine reads within 5% from 4 to 20 uA rms at typical, and at 10 uA rms at every
+corner. At the ends it reads high at fast_hot and 4 uA rms, where the zero-input quotient of the
+shorter constant-sum segments weighs most, and low at slow_cold and 20 uA rms. Pulse trains read
+high with CAVG open, because the filter pole near 1.7 kHz lets the divisor sag between pulses
+100 us apart. With 1 nF on CAVG they read within 5% at typical and fast_hot, and 6.3 to 6.5% low at
+slow_cold. The crest mode's zero-input output is about twice the default mode's, 323 nA at
+fast_hot. These misses are recorded in signoff/pending, and the mismatch sigma in crest mode is in
+the datasheet.
 
 All three planted faults are caught in the sign-off: IDIV2 without its doubled floor by
 startup_zero, one unit too many in the IDIV branch of the output mirror by rms_typical, and the
@@ -168,35 +172,36 @@ tie strips without their pSD implant by DRC. signoff judges a planted fault on a
 and the model's one binding row compares it with the transistors, so the row named for the second
 fault is the transistors' rms_typical.
 
-The drawn core is 178.7 um by 248.6 um. It has no DRC error in the kit's deck as signoff runs it,
-and its own configuration judges the DC transfer row on it alone (the same figures as above). The
-sign-off's LVS cannot read the isolbox of the schematic, so that item is pending with a reason that
-starts with 'tool:'. In its place, `make lvs-standin` matches the layout against a twin schematic
-without the isolbox lines (23 devices and 11 ports match) and counts three isolated wells against
-three isolbox instances. Our own measurement of the kit's rules (`make kit-rules`) puts every N+
-area within 8.50 um of a tie (LU.b asks for 20 um), and the core has no metal line wide enough for
-the wide-line spacing rules.
+The drawn core is 185.3 um by 340.2 um (63037 um2). It has no DRC error in the kit's deck as
+signoff runs it, and its own configuration judges the DC transfer row on it alone (the same figures
+as above). The sign-off's LVS cannot read the isolbox of the schematic, so that item is pending with
+a reason that starts with 'tool:'. In its place, `make lvs-standin` matches the layout against a
+twin schematic without the isolbox lines and counts three isolated wells against three isolbox
+instances. Our own measurement of the kit's rules (`make kit-rules`) puts every N+ area within
+16.50 um of a tie (LU.b asks for 20 um), and the core has no metal line wide enough for the
+wide-line spacing rules.
 
 ## Release
 
 `signoff run --release` cannot pass on either configuration while these stand in signoff/pending:
 
-- The DC transfer row of the squarer/divider (5.76% of full scale at fast_hot, 2.95% at typical and
-  2.91% at slow_cold, against 2%). It stands out of reach untrimmed. The locked row names the three
-  DC transfer attempt records, which hold the runs and the analysis: most of the worst figure is the
-  zero-input output from the drains of XPG and M2, and what binds once that is gone is the quad's
-  gain over the square law, which moves with temperature. Such a row may stand at a release.
+- The DC transfer row of the squarer/divider (8.01% of full scale at fast_hot, 4.85% at typical and
+  2.50% at slow_cold, against 2%, and 5.76% at best before the shorter constant-sum segments). It
+  stands out of reach untrimmed. The locked row names the three DC transfer attempt records, which
+  hold the runs and the analysis: most of the worst figure is the zero-input output from the drains
+  of XPG and M2, and what binds once that is gone is the quad's gain over the square law, which
+  moves with temperature. Such a row may stand at a release.
 - The LVS of the drawn core, which the sign-off cannot run on a schematic with the kit's isolbox
   (a 'tool:' row; `make lvs-standin` stands in). A 'tool:' row may not stand at a release.
-- The four blocks not drawn yet, each with its own locked row and configuration to come.
+- The four blocks not drawn yet, each with its own locked row and configuration to come, and the
+  macro's top cell.
 
 A whole `.ci/run` on a fresh clone with an empty HOME (tests, model, layout, extraction, LVS
-stand-in, kit-rule figures and both sign-offs) took 29 min 30 s and, in a second run, 32 min 35 s
-on 8 cores, and ended with SIGNOFF OPEN on both configurations: 17 of the 18 binding rows met,
-dc_transfer open as out of reach, and every planted fault caught. That is at or a little over the
-30 minutes that CI aims at. Most of it is the spec check of signoff/foyrms.toml (26 and 29 min),
-about 175 CPU minutes in all, of which the 30 mismatch seeds take a fifth, the crest-mode pulse
-trains another fifth and model_check a tenth.
+stand-in, kit-rule figures and both sign-offs) took 14 min 30 s on 8 cores, and ended with SIGNOFF
+OPEN on both configurations: 18 of the 19 binding rows met (loop_fast among them), dc_transfer open
+as out of reach, and every planted fault caught. The merged fingers of the extracted core took the
+loop benches to about a quarter of their former time, which pays for loop_fast's nine 1 MHz runs
+and model_check's 1 MHz point.
 
 ## Running it
 
@@ -220,7 +225,7 @@ environment are needed as well. make installs pytest, numpy and gdstk from PyPI 
 `make sim BENCH=NAME CORNER=NAME` runs one bench at one corner, `make signoff` runs the whole
 sign-off, `make datasheet` reruns the benches behind the datasheet's plots and redraws them (it
 installs matplotlib from PyPI into build/plotenv), `make bandwidth` records the loop from 10 kHz to 2 MHz at
-typical into doc/bandwidth.md (19 minutes on 4 cores), `make mismatch` runs the 300-seed mismatch
+typical into doc/bandwidth.md (about 16 minutes on 4 cores), `make mismatch` runs the 300-seed mismatch
 record that is too long for CI, `make mismatch-crest` the 30-seed record in crest mode, `make
 mismatch-split` splits the mismatch sigma by device group (`python3 benches/mismatch_split.py 30
 GROUP ...` runs some groups only), `make forced-drains` reruns the DC

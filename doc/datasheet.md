@@ -2,7 +2,7 @@
 
 FoyRMS is a hard macro on IHP SG13G2 that measures the true RMS of a bipolar sensed current and
 returns it as a DC current that sinks into the next stage. It covers 4 to 40 uA rms at 5% from 2.7
-to 3.6 V and -40 to 125 C, untrimmed, draws about 86 uA while it runs and a few tens of nanoamperes
+to 3.6 V and -40 to 125 C, untrimmed, draws about 112 uA while it runs and a few tens of nanoamperes
 when it is disabled, and settles within 3 ms of enable. It is meant for watching converter and
 harvester currents without a digitiser.
 
@@ -122,7 +122,7 @@ line to VSS, so no branch conducts. I0 may stay applied, and CREST may be at eit
 | reference current I0 | 5 uA |
 | input level | 4 to 40 uA rms; in crest mode 4 to 20 uA rms |
 | crest factor | at most 2 (input peak below 4 Id = 2 Irms); in crest mode at most 3 |
-| input frequency | about 1 kHz and above for 5% with CAVG open, about 16 Hz and above with 10 nF on CAVG (model, see below); the rows are specified at 10 kHz |
+| input frequency | from about 1 kHz (model) to 1 MHz at every corner and level for 5% with CAVG open (transistors), to 1.8 MHz at 4 uA rms and at least 2 MHz at 20 and 40 uA rms at typical; from about 16 Hz with 10 nF on CAVG (model); see Known limits; the specification's rows are at 10 kHz |
 | capacitor on CAVG | none, or any value to VSS; its leakage adds to the quotient (see below) |
 
 ## Results
@@ -133,65 +133,67 @@ squarer/divider core as drawn and extracted with capacitance, the other blocks s
 estimated wire loads), schematic (every block a schematic) or model (the Verilog-A model with
 parameters fitted to block runs at the same corner).
 
-The extracted figures come from `signoff sim signoff/foyrms.toml` with every transistor bench at
-the corners of its rows (the mismatch row with its 30 seeds), the schematic DC transfer from `make
-forced-drains` (its "as built" case), and the model figures from the model_fit, model_sweep,
-model_crest and model_check benches. The whole sign-off of a `.ci/run` on a fresh clone gave the
-same figures. CAVG is open and CREST low unless a row says otherwise.
+The extracted figures and the rows' model figures come from the whole `signoff run
+signoff/foyrms.toml` of a `.ci/run` on a fresh clone (the mismatch row with its 30 seeds). The
+model's 10 kHz figures at each level come from `make datasheet`, on parameters fitted at the same
+corner. CAVG is open and CREST low unless a row says otherwise.
 
 | row | limit | view | typical | slow_cold | fast_hot |
 |---|---|---|---|---|---|
-| RMS error, 10 kHz sine, 4 uA rms | within 5% | extracted | -1.01% | -2.45% | +1.03% |
-| | | model | -1.48% | -2.92% | +0.51% |
-| RMS error, 10 kHz sine, 20 uA rms | within 5% | extracted | +0.78% | +0.66% | +0.69% |
-| | | model | +0.49% | +0.30% | +0.20% |
-| RMS error, 10 kHz sine, 40 uA rms | within 5% | extracted | -0.19% | +0.01% | -1.94% |
-| | | model | -0.36% | -0.22% | -2.67% |
-| RMS error mismatch sigma, 20 uA rms, 30 seeds | at most 1.5% | extracted | 0.83% | | |
-| DC transfer for \|Iin\| up to twice the divisor | at most 2% of full scale | schematic | 2.91% | 2.90% | 5.71% |
-| | | extracted | 2.95% | 2.91% | 5.76% |
-| Largest fall of the quotient up to 8 divisors | at most 0.1% of full scale | extracted | 0.0002% | 0.0001% | 0.0007% |
-| Saturation margin, 40 uA rms | at least 150 mV | extracted | | 160.6 mV | |
-| Local loop phase margin, 4 and 40 uA rms | at least 45 deg | extracted | 56.7 deg | 58.3 deg | 55.0 deg |
-| Local loop gain margin, 4 and 40 uA rms | at least 10 dB | extracted | 19.95 dB | 20.04 dB | 19.93 dB |
+| RMS error, 10 kHz sine, 4 uA rms | within 5% | extracted | -0.46% | -2.66% | +1.82% |
+| | | model | -0.48% | -2.68% | +1.66% |
+| RMS error, 10 kHz sine, 20 uA rms | within 5% | extracted | +0.64% | +0.04% | +0.62% |
+| | | model | +0.72% | -0.20% | +0.24% |
+| RMS error, 10 kHz sine, 40 uA rms | within 5% | extracted | -0.66% | -0.89% | -2.34% |
+| | | model | -0.82% | -1.09% | -2.80% |
+| RMS error mismatch sigma, 20 uA rms, 30 seeds | at most 1.5% | extracted | 1.12% | | |
+| DC transfer for \|Iin\| up to twice the divisor | at most 2% of full scale | extracted | 4.85% | 2.50% | 8.01% |
+| Largest fall of the quotient up to 8 divisors | at most 0.1% of full scale | extracted | 0.0030% | 0.0028% | 0.0037% |
+| Saturation margin, 40 uA rms | at least 150 mV | extracted | | 166.6 mV | |
+| Local loop phase margin, 4 and 40 uA rms | at least 45 deg | extracted | 56.4 deg | 55.3 deg | 58.7 deg |
+| Local loop gain margin, 4 and 40 uA rms | at least 10 dB | extracted | 17.14 dB | 17.04 dB | 17.36 dB |
 | Filter pole | 1 to 3 kHz | schematic | 1689 Hz | 1162 Hz | 2544 Hz |
 | Filter capacitance | at most 150 pF | schematic | 145.1 pF | | |
-| Wake-up, distance from final 3 ms after enable | at most 5% | extracted | 5e-6% | 3e-6% | 3e-7% |
-| Start-up with zero input, settled output | at most 200 nA | extracted | 52.0 nA | 33.7 nA | 119.1 nA |
-| Overload recovery, 3 ms after the step | at most 5% | extracted | 5e-7% | 5e-6% | 2e-7% |
-| Loop step overshoot, 20 to 40 uA rms and back | at most 5% | extracted | 3e-6% | 7e-7% | 1e-7% |
-| Power-down supply current, I0 off | at most 200 nA | extracted | | | 39.3 nA |
-| Active supply current, 20 uA rms | at most 250 uA | extracted | 86.0 uA | | |
-| Model against transistors, 20 uA rms | within 2% | model and extracted | 0.28% | | |
-| Model against transistors, 4, 20 and 40 uA rms (stretch, our own) | within 2% | model and extracted | 0.47% | 0.48% | 0.74% |
-| RMS error from 2 to 40 uA rms, worst (stretch) | within 10% | model | 6.13% | 8.62% | 2.67% |
-| RMS error, pulse train of crest factor 3, 10 uA rms, crest mode (stretch) | within 5% | model | +5.41% | +0.51% | +4.12% |
+| Wake-up, distance from final 3 ms after enable | at most 5% | extracted | 8e-6% | 1e-6% | 1e-7% |
+| Start-up with zero input, settled output | at most 200 nA | extracted | 91.4 nA | 59.0 nA | 164.9 nA |
+| Overload recovery, 3 ms after the step | at most 5% | extracted | 4e-7% | 7e-6% | 1e-7% |
+| Loop step overshoot, 20 to 40 uA rms and back | at most 5% | extracted | 7e-5% | 5e-7% | 3e-6% |
+| Power-down supply current, I0 off | at most 200 nA | extracted | | | 32.9 nA |
+| Active supply current, 20 uA rms | at most 250 uA | extracted | 111.7 uA | | |
+| Model against transistors, 20 uA rms | within 2% | model and extracted | 0.08% | | |
+| Model against transistors, 4, 20 and 40 uA rms, and 1 kHz and 1 MHz at typical (stretch, our own) | within 2% | model and extracted | 0.16% | 0.24% | 0.48% |
+| RMS error from 2 to 40 uA rms, worst (stretch) | within 10% | model | 3.18% | 7.34% | 2.88% |
+| RMS error, pulse train of crest factor 3, 10 uA rms, crest mode (stretch) | within 5% | model | 6.07% | 0.18% | 11.41% |
 
-The rows below are our own and gate nothing. They hold the specification's limits against the
-options, all on transistors with the core extracted.
+The rows below are our own. loop_fast binds, since it is met, and the others gate nothing. They
+hold the specification's limits at converter frequencies and against the options, all on
+transistors with the core extracted.
 
 | row | limit | typical | slow_cold | fast_hot |
 |---|---|---|---|---|
-| Crest mode, 10 kHz sine, 4 uA rms | within 5% | +0.68% | -2.04% | +3.82% |
-| Crest mode, 10 kHz sine, 10 uA rms | within 5% | -0.25% | -1.98% | +0.94% |
-| Crest mode, 10 kHz sine, 20 uA rms | within 5% | -2.03% | -3.61% | -1.53% |
-| Crest mode, pulses of crest factor 3, 10 uA rms, positive / negative, CAVG open | within 5% | +7.48% / +8.28% | +1.66% / +2.29% | +7.66% / +15.27% |
-| Crest mode, the same pulses with 1 nF on CAVG | within 5% | -3.34% / -2.65% | -5.88% / -5.28% | -3.80% / -0.64% |
-| Crest mode, start-up with zero input | at most 200 nA | 83.5 nA | 45.9 nA | 225.2 nA |
-| Crest mode, saturation margin, pulses of either sign peaking at 60 uA, 20 uA rms | at least 150 mV | | 150.3 mV | |
-| CREST raised and lowered while enabled, distance from final 3 ms later | at most 5% | 6e-6% | 4e-6% | 3e-7% |
-| Power-down supply current with CREST high | at most 200 nA | | | 39.5 nA |
-| Crest mode mismatch sigma, 20 uA rms, 30 seeds (`make mismatch-crest`) | | 1.48% | | |
-| 10 nF on CAVG, 50 Hz sine, 20 uA rms | within 5% | -1.27% | -0.63% | -2.56% |
-| 10 nF on CAVG, wake-up to within 5%, 1 kHz sine, 20 uA rms | at most 210 ms (3 ms scaled by the capacitance) | 15 ms | | |
-| 10 nF on CAVG, start-up with zero input | at most 200 nA | | | 119.1 nA |
+| RMS error, 1 MHz sine, 4 uA rms | within 5% | -2.24% | -4.13% | -0.67% |
+| RMS error, 1 MHz sine, 20 uA rms | within 5% | -0.67% | -1.03% | -1.31% |
+| RMS error, 1 MHz sine, 40 uA rms | within 5% | -1.80% | -1.89% | -3.89% |
+| Crest mode, 10 kHz sine, 4 uA rms | within 5% | +3.33% | -2.08% | +7.68% |
+| Crest mode, 10 kHz sine, 10 uA rms | within 5% | +0.87% | -2.87% | +2.88% |
+| Crest mode, 10 kHz sine, 20 uA rms | within 5% | -1.84% | -5.11% | -0.72% |
+| Crest mode, pulses of crest factor 3, 10 uA rms, positive / negative, CAVG open | within 5% | +8.52% / +8.75% | +0.83% / +1.14% | +15.42% / +11.02% |
+| Crest mode, the same pulses with 1 nF on CAVG | within 5% | -1.83% / -1.69% | -6.54% / -6.32% | +0.95% / -1.03% |
+| Crest mode, start-up with zero input | at most 200 nA | 160.8 nA | 91.1 nA | 322.8 nA |
+| Crest mode, saturation margin, pulses of either sign peaking at 60 uA, 20 uA rms | at least 150 mV | | 186.5 mV | |
+| CREST raised and lowered while enabled, distance from final 3 ms later | at most 5% | 7e-6% | 6e-6% | 2e-7% |
+| Power-down supply current with CREST high | at most 200 nA | | | 33.1 nA |
+| 10 nF on CAVG, 50 Hz sine, 20 uA rms | within 5% | -1.37% | -1.24% | -2.55% |
+| 10 nF on CAVG, wake-up to within 5%, 1 kHz sine, 20 uA rms | at most 210 ms (3 ms scaled by the capacitance) | 16 ms | | |
+| 10 nF on CAVG, start-up with zero input | at most 200 nA | | | 164.9 nA |
 
 The wake-up, overload and step figures are tiny because the loop has settled well before the 3 ms
 mark. At typical the period-averaged output is within 5% of final 0.3 ms after enable and within
 0.1% after 0.5 ms. The mismatch, headroom, local-loop, power-down and active rows are judged at the
-corners the specification names. At typical the schematic reads -1.03% and +0.77% at 4 and 20 uA
-rms against -1.01% and +0.78% with the core extracted, so the drawn core adds no error of its own
-that the benches can see.
+corners the specification names. At typical the schematic reads -0.458% and +0.644% at 4 and 20 uA
+rms (`signoff sim signoff/foyrms.toml loop_sine --corner typical --at irms=4u,20u --samples 0
+--schematic`) against -0.456% and +0.645% with the core extracted, so the drawn core adds no error
+of its own that the benches can see at 10 kHz.
 
 ![RMS error against input level](plot_rms_level.png)
 
@@ -239,40 +241,55 @@ crest factors up to 3, crest mode is the choice. In the previous landing, before
 model read a 10 kHz pulse train of crest factor 3 at 10 uA rms 18.7% low at typical, 16.8% at
 slow_cold and 43.2% at fast_hot.
 
-In crest mode, pulse trains at 10 kHz read high with CAVG open (+7.5% to +15.3%). The filter pole
-near 1.7 kHz cannot hold the divisor steady between pulses that are 100 us apart, so it sags
-before each pulse and the quotient of the pulse is inflated. Sines are not affected, because their
-ripple cancels to first order. With 1 nF on CAVG the pole is about 210 Hz at typical, and the same
-pulses read -3.3% and -2.7% at typical, -3.8% and -0.6% at fast_hot, and -5.9% and -5.3% at
-slow_cold, where the core's gain at three divisors is lowest. The crest mode's zero-input output is
-also about twice the default mode's, 225 nA at fast_hot, so the low end of its range reads high
-there (+3.8% at 4 uA rms). The mode is claimed from 4 to 20 uA rms. Above 20 uA rms the divisor
-leaves the core's characterised range, and peaks beyond three divisors put M3 in triode at fast_hot
-and take M2 and M3C below 150 mV at slow_cold.
+In crest mode a sine reads within 5% from 4 to 20 uA rms at typical, and at 10 uA rms at every
+corner. Since the constant-sum segments were shortened for bandwidth, the core's zero-input quotient
+at fast_hot is larger, and crest mode doubles its weight, so the low end reads high there (+7.7% at
+4 uA rms). At slow_cold the core's gain near three divisors is lowest, and 20 uA rms reads -5.1%.
+So the mode is claimed at 10 uA rms at every corner, and from 4 to 20 uA rms at typical only.
+Pulse trains at 10 kHz read high with CAVG open (+8.5% to +15.4% at typical and fast_hot). The
+filter pole near 1.7 kHz cannot hold the divisor steady between pulses that are 100 us apart, so it
+sags before each pulse and the quotient of the pulse is inflated. Sines are not affected, because
+their ripple cancels to first order. With 1 nF on CAVG the pole is about 210 Hz at typical, and the
+same pulses read -1.8% and -1.7% at typical, +0.9% and -1.0% at fast_hot, and -6.5% and -6.3% at
+slow_cold. The crest mode's zero-input output is about twice the default mode's, 323 nA at
+fast_hot. Above 20 uA rms the divisor leaves the core's characterised range, and peaks beyond three
+divisors put M3 in triode at fast_hot and take M2 and M3C below 150 mV at slow_cold.
 
 The input must not be too slow. The filter pole (1.2 to 2.5 kHz over the corners) lets part of the
 input's square through to the divisor, and the loop then follows the input rather than its average.
 At low frequency the model reads about 9.4% low, near the mean of |Iin|, which is 10% below the RMS
-of a sine. The model at typical and 20 uA rms stays within 5% from about 1.0 kHz upward (1009 Hz) with CAVG open,
-and from 15.8 Hz upward with 10 nF on CAVG (`make datasheet`). At 1 kHz the transistors read
--5.09% against -5.04% for the model, both with the core extracted.
+of a sine. The model at typical and 20 uA rms stays within 5% from about 1.0 kHz upward (1001 Hz)
+with CAVG open, and from 15.6 Hz upward with 10 nF on CAVG (`make datasheet`). At 1 kHz the
+transistors read -5.15% against -5.00% for the model, both with the core extracted.
+
+At the top, a converter's switching frequency is in range. A 1 MHz sine reads within 5% at 4, 20
+and 40 uA rms at every corner (the loop_fast row of our own: -4.13% at slow_cold and 4 uA rms at
+worst, core extracted). At typical the transistors hold 5% up to about 1.8 MHz at 4 uA rms (-2.24%
+at 1 MHz, -5.42% at 2 MHz) and up to at least 2 MHz, the highest point run, at 20 and 40 uA rms
+(-1.90% and -2.61% there), from `make bandwidth` (doc/bandwidth.md) and `make datasheet`. The
+loss at the top is the input path's pole (the stage and PAIR), lowest at the smallest divisor: the model fits it at
+8.0, 14.4 and 17.5 MHz at 2, 10 and 20 uA divisors at typical from model_input's sines. The pin
+takes 99.8% of the applied current at 1 MHz through the bench's 2 pF. Before the input stage and
+the shorter segments, a 1 MHz sine read 47% low at 4 uA rms at typical.
 
 ![RMS error against input frequency](plot_rms_frequency.png)
 
-The output ripples at twice the input frequency. At 10 kHz and 20 uA rms it swings 3.0 uA peak to
+The output ripples at twice the input frequency. At 10 kHz and 20 uA rms it swings 2.9 uA peak to
 peak (15% of the output) at typical, so a stage that needs a steady value must average it.
 
-The squarer/divider's own DC transfer misses its 2% of full scale row (5.76% at fast_hot and a
-2 uA divisor, 2.95% at typical and 2.91% at slow_cold, with the divisor set through the output
-mirror). Most of the worst figure is a zero-input output from the drains of XPG and M2, which rises
-with the supply and the temperature. What binds once that is gone is the quad's gain over the
-square law, which moves with temperature, so no fixed correction meets the row. The loop hides
-much of it, because the divisor and its subtraction come from the same mirror, so the RMS error
-stays within 2.5% at every corner. The row stands out of reach untrimmed, and the three DC transfer
-attempt records hold the runs and the analysis.
+The squarer/divider's own DC transfer misses its 2% of full scale row (8.01% at fast_hot and a
+2 uA divisor, 4.85% at typical and 2.50% at slow_cold, with the divisor set through the output
+mirror, against 5.76%, 2.95% and 2.91% with the longer segments before the bandwidth work). Most
+of the worst figure is a zero-input output from the drains of XPG and M2, which rises with the
+supply and the temperature, and the shorter segments' larger drain sensitivity raised it. What
+binds once that is gone is the quad's gain over the square law, which moves with temperature, so
+no fixed correction meets the row. The loop hides much of it, because the divisor and its
+subtraction come from the same mirror, so the RMS error stays within 2.7% at every corner. The row
+stands out of reach untrimmed, and the three DC transfer attempt records hold the runs and the
+analysis.
 
 Below 4 uA rms, outside the specified range, the output reads lower and lower: the model gives
--6.8% at 2 uA rms at typical and -9.1% at slow_cold, still within the 10% of the stretch row.
+-3.2% at 2 uA rms at typical and -7.3% at slow_cold, still within the 10% of the stretch row.
 
 The sign-off's LVS cannot read the kit's isolbox, which the three isolated p-wells of the core need.
 That item is open with a reason that starts with 'tool:', and `make lvs-standin` stands in for it
@@ -287,7 +304,7 @@ at the divisor IDIV plus the divisor offset Ic, the subtraction of IDIV2 against
 filter as the node CAVG with its own capacitance, fed through a resistance from a level below VDD
 and drawn by a tenth of the quotient, the output mirror's gate line with its reference law and gate
 capacitance, the mirror ratios and floors of each mode, the output with a soft compliance into its
-load, the input pin, and the supply current. EN low or I0 missing takes every current to zero, the
+load, the input pin with its capacitance and the input path's pole, and the supply current. EN low or I0 missing takes every current to zero, the
 input pin to its power-down shunt and the supply to its leakage. CREST, taken with EN, switches the
 divisor to the whole output, the mirror to its crest-mode ratios, and the draw from CAVG to two
 copies of a twelve-unit diode. A capacitor on the CAVG pin adds to the model's own, as it does on
@@ -310,6 +327,7 @@ is drawn, and fits:
 |---|---|---|
 | zero, gain, knees, ceilings and sharpness at 2, 10 and 20 uA divisors | sqdiv_dc: v2gen and the core, the divisor set through the output mirror, F held where the loop puts it, slow ramps of Iin to eight divisors each way | grid start, then a simplex on the squared error, points beyond three divisors weighted by a quarter; the bench mirror's own subtraction error is taken out of zero |
 | input pin voltage and resistance at the same divisors | sqdiv_dc, the IIN pin voltage | a line over three divisors each way |
+| input pin capacitance and input pole at the same divisors | model_input: the pin's AC admittance at -1, 0 and +1 divisor, and sines of 2.83 divisors peak at 1 and 2 MHz through the bench's 20 Mohm and 2 pF | the slope of the admittance's imaginary part up to 2 MHz (none where the pin reads resistive, as the common-gate stage does); then the one pole that, behind the pin's share, moves the sine's mean as the transistors' moved |
 | filter gain and offset, the resistance and level behind CAVG, the reference law, krms, kdiv2, kdiv, floors on IDIV2 and IDIV, Ic, supply current, in each mode | model_mirror: the filter driven by six DC draws from 50 nA to 1 uA, the mirror working into v2gen, the core and the output load, run with CREST low and high | straight lines through the step averages, leaving out steps that fall off the line by more than 1% of full scale |
 | capacitance on CAVG | lpf: AC current transfer of the filter loaded by the mirror | from the 3 dB point and the resistance |
 | gate capacitance of the mirror's gate line, in each mode | model_gate: AC transfer from IF to IRMS at a 250 nA draw | from the 3 dB point and the reference law's gm |
@@ -320,9 +338,9 @@ divisor, and held at the end values outside. The 10/11 subtraction scale, the cr
 draw and the keep-alive floor are the design's ratios.
 
 Checked against the transistors on the same testbench (the model_check bench, core extracted), the
-model differs by 0.47% at typical, 0.48% at slow_cold and 0.74% at fast_hot at worst, over 4, 20 and
-40 uA rms at 10 kHz and, at typical, 20 uA rms at 1 kHz. The locked model_agreement row (20 uA rms,
-typical) reads 0.28%. The mirror's gate line was the missing piece before. Its gate capacitance of
+model differs by 0.16% at typical, 0.24% at slow_cold and 0.48% at fast_hot at worst, over 4, 20 and
+40 uA rms at 10 kHz and, at typical, 20 uA rms at 1 kHz and at 1 MHz (0.09% there, in a run of the
+bench at typical). The locked model_agreement row (20 uA rms, typical) reads 0.08%. The mirror's gate line was the missing piece before. Its gate capacitance of
 about 10 pF against the reference unit is a second pole at 11 to 57 kHz, and the model without it
 read about 1% low.
 
@@ -349,18 +367,20 @@ layout fault (the tie strips without their pSD implant) by DRC.
 
 ![The drawn squarer/divider core](foyrms_sqdiv_layout.png)
 
-The squarer/divider core is drawn by layout/foyrms_sqdiv.py with gdstk. It measures 178.7 um by
-248.6 um (44424 um2). The devices of the core whose ratios set the remainder S - IDIV2 sit in
+The squarer/divider core is drawn by layout/foyrms_sqdiv.py with gdstk. It measures 185.3 um by
+340.2 um (63037 um2). The devices of the core whose ratios set the remainder S - IDIV2 sit in
 common-centroid arrays with dummies: the pair, the V2 stack, M3 with its cascode, the summing
-mirror and the remainder diode with its copies. XQO keeps the centre of XQ's array, so the default
-mode's pair is exact. The crest units XQO2 and XQX share the middle row, and the crest mode's pair
-(XQ with XQX against XQO with XQO2) is 1.88 um apart. M2, S2 and M3C each sit in an isolated
-p-well on nBuLay with the bulk on the source, and a substrate tie strip runs under every row. The
-core has no DRC error in the kit's deck as the sign-off runs it, and the benches simulate Magic's
-extraction (capacitance only) with the isolated wells added by layout/extract_isolbox.py. `make
-lvs-standin` matches the layout against a twin schematic without the isolbox lines (23 devices and
-11 ports) and counts three isolated wells against three isolbox instances. Our own measurement of
-the kit's rules (`make kit-rules`) puts every N+ area within 8.50 um of a tie, against 20 um for
-LU.b, and finds no metal line wide enough for the wide-line spacing rules. The other four blocks
+mirror in A B B A rows and the remainder diode with its copies. XQO keeps the centre of XQ's array,
+so the default mode's pair is exact. The crest units XQO2 and XQX share the middle row, and the
+crest mode's pair (XQ with XQX against XQO with XQO2) is 1.88 um apart. The input stage's mirrors
+are A B B A islands, and XIPB and XIP each sit in an NWell on its own source. M2, S2 and M3C each
+sit in an isolated p-well on nBuLay with the bulk on the source, and a substrate tie strip runs
+under every row. The core has no DRC error in the kit's deck as the sign-off runs it, and the
+benches simulate Magic's extraction (capacitance only), its parallel fingers merged into the
+schematic's form, with the isolated wells added by layout/extract_isolbox.py. `make lvs-standin`
+matches the layout against a twin schematic without the isolbox lines and counts three isolated
+wells against three isolbox instances. Our own measurement of the kit's rules (`make kit-rules`)
+puts every N+ area within 16.50 um of a tie, against 20 um for LU.b, and finds no metal line wide
+enough for the wide-line spacing rules. The other four blocks
 are schematics with estimated wire loads, so the 2:1 of IDIV2 to IDIV and the turnaround XPT:XPG,
 which also set the remainder, are not protected by a drawn layout yet.

@@ -74,6 +74,15 @@ stopped the same way in isolbox diodes, and adding `gmin=1e-13` moved the stall 
 finished when rerun with a 0.2 us step limit. A stalled run is reported by signoff as a run with
 no value, never as a pass.
 
+On the core of the bandwidth landing, seed 23 stopped the same way 31 us into its run, in the
+isolbox diode of M3C's well, and cavg_startup at fast_hot in the same diode 335 us in. Both finish
+with `chgtol=1e-15`, but cavg_sine at slow_cold then stopped in the isolbox diode of the output
+mirror's reference cascode, 193 us in. Adding `gmin=1e-13` finished that run and stopped
+cavg_startup again. The three runs were then tried at five charge tolerances: 5e-16 stopped
+cavg_sine, while 3e-16, 2e-15 and 5e-15 finished all three. The configuration carries
+`chgtol=5e-15`, the nearest to ngspice's default, and the whole sign-off finishes every run with it.
+The stall is not understood, and another seed or corner may meet it.
+
 ## Mismatch sigma above the limit
 
 The 300-sample run of loop_sine at 20 uA rms, typical
@@ -345,6 +354,22 @@ took it out: a complementary common-gate input stage ahead of the pair, so the p
 pair's node, and constant-sum segments of 10.5u/3.5u in place of 30u/10u, so the pair's node PAIR
 carries about a ninth of the gate area. The attempts on the way are the notes below.
 
+The loop as it stood, recorded by `make bandwidth` on the design before this landing (typical, core
+extracted, the bench's source of 20 Mohm and 2 pF), with the share of the applied current that
+entered the pin:
+
+| input frequency | 4 uA rms | 20 uA rms | 40 uA rms | pin share at 4 uA rms |
+|---|---|---|---|---|
+| 10 kHz | -1.01% | +0.78% | -0.19% | 100.0% |
+| 100 kHz | -2.49% | -0.36% | -1.13% | 99.6% |
+| 300 kHz | -6.04% | -1.10% | -1.52% | 97.9% |
+| 1 MHz | -46.93% | -7.18% | -4.61% | 81.2% |
+| 2 MHz | -88.32% | not run | not run | 69.9% |
+
+The two 2 MHz points at 20 and 40 uA rms were stopped by hand: on that core's unmerged extraction
+they would have run past signoff's 30 minutes a run. The same record on this landing is
+doc/bandwidth.md.
+
 ## Input stage: the PMOS common gate in triode
 
 The first cut of the stage held XIP's gate at VSS. With the pin near 0.5 V that left XIP in triode
@@ -401,3 +426,22 @@ fast_hot rose to 81, 167 and 208 nA at 2, 10 and 20 uA divisors: a shorter chann
 drain sensitivity, and the drains of M2 and S2 sit apart (the third DC transfer attempt record).
 The row already stood out of reach untrimmed, and its new figures are in signoff/pending. The loop
 rows are met, and start-up with zero input stays within its limit.
+
+## Mismatch row missed with the shorter segments
+
+With the 10.5u/3.5u segments and the input stage, the whole sign-off's 30 seeds read a sigma of
+1.54% on the extracted core against 1.5% (`signoff sim signoff/foyrms.toml loop_sine --corner
+typical --at irms=20u --samples 30`), while the schematic read 1.14% on the same seeds. The two
+netlists hold the same devices, so the seeds fall on the devices in another order, and a 30-seed
+sigma spreads by about 13%. The split's root sum (the groups above) put the design near 1.3%, too
+close to the limit for any set of seeds. The review of the bandwidth plan had said so (B4), and the
+mismatch row wins over the 1 MHz target. We took the two largest groups down rather than lengthen
+the segments again, since neither sits on the input's path to the pair: the summing mirror went
+from 960u/3u to 1280u/4u (W/L 320 kept, 1.78 times the area), and the remainder diode's units from
+8u/10u to 16u/10u (twice the area for the 1:11 copy). A mirror's pole does not move a mean, so the
+larger gate capacitance on PSUM costs nothing at 1 MHz.
+
+The remainder diode's larger gate cut the phase margin of its local loop to 43.6 degrees at
+fast_hot, 40 uA rms (local_loops, against 45), because CFF then divides QG by less. CFF went from
+2.4 to 4.8 pF, again about the gate load of XQ and XQO, and local_loops reads 55.3 degrees and
+17.0 dB at worst. With both changes the extracted core's 30 seeds read 1.12%.
