@@ -214,8 +214,8 @@ The tests, in the same environment:
 
     make test
 
-On a fresh clone with an empty HOME `make loop` took 1 min 38 s (it also runs the crest-mode row
-at 20 uA rms, which shares the bench) and `make test` 30 s, on 8 cores.
+On a fresh clone with an empty HOME `make loop` took 28 s (it also runs the crest-mode row
+at 20 uA rms, which shares the bench) and `make test` 27 s (after `make loop` had built the environment), on 8 cores.
 
 signoff is a required tool. It is the project's sign-off, and only its last line SIGNOFF PASS
 means signed off (SIGNOFF OPEN says that everything failing is on the pending list). ngspice,
