@@ -104,7 +104,7 @@ lvs-standin: layout venv
 
 # latch-up tie distance and wide-line spaces of each drawn block, for the datasheet
 kit-rules: layout venv
-	set -e; for cell in $(DRAWN); do python3 layout/kit_rules.py build/gds/$$cell.gds; done
+	set -e; for cell in $(DRAWN); do echo "$$cell:"; python3 layout/kit_rules.py build/gds/$$cell.gds; done
 
 clean:
 	rm -rf build spec

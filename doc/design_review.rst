@@ -309,15 +309,22 @@ a row says schematic.
      - Blocks the filter's layout.
      - Eighteen devices of 73.3 um square (5373 um2 each, 145.1 pF in all).
      - lpf at every corner, 1689, 1162 and 2544 Hz (schematic), and lpf_capacitance at 145.1 pF.
-       The filter's own configuration comes with its layout.
+       The filter is now drawn with the eighteen devices in a 3 by 6 array, and its own
+       configuration, signoff/foyrms_lpf.toml, reads 1686, 1160 and 2539 Hz with the filter
+       extracted.
    * - Y5
      - M2 and S2 see different NWell walls in the drawn quad, and the 2:1 of IDIV2 to IDIV and the
        turnaround XPT:XPG were never drawn, though the README said the core held every ratio that
        sets the remainder.
      - Matching that the drawn view does not protect, and a false claim.
-     - The claim is corrected in the README. The equal walls and the drawing of the mirror and the
-       V2 generator come with the next layout work and stand in the pending list.
-     - The blocks' own configurations, once drawn.
+     - The claim is corrected in the README. The output and feedback mirror is now drawn with
+       IDIV2's units interleaved with IDIV's in rows that mirror about the reference unit, and the
+       V2 generator with XPT and XPG in rows that read the same both ways, so every group's
+       centroid falls on one point (the layout scripts stop otherwise). The equal walls for M2 and
+       S2 are not drawn yet and stand in the pending list.
+     - signoff/foyrms_mirror.toml (mirror_floor, 29.6 to 30.5 nA, mirror extracted, LVS through
+       the stand-in) and signoff/foyrms_v2gen.toml (headroom 166.6 mV at slow_cold, V2 generator
+       extracted). rms_mismatch with every block extracted is still to come.
    * - Y6
      - The model's power-down leakage and input resistance were typed in, and the model was
        compared with the transistors at one point only.

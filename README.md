@@ -24,13 +24,13 @@ filter pole for slow inputs.
           └ QG from v2gen                                                       └──► IDIV to v2gen
 ```
 
-| cell | function |
-|---|---|
-| foyrms_v2gen | the divisor turnaround (the V2 stack's current source), the biases from I0, the divisor offset, 3 pF on V2, the remainder diode's follower with its compensation, and the remainder keep-alive with its crest units |
-| foyrms_sqdiv | complementary common-gate input stage with its two mirrors, constant-sum pair, V2 stack, M3 and its cascode, cascoded summing mirror, remainder diode and its 1:11 copy out of F, and the crest units of both; the drawn core |
-| foyrms_lpf | PMOS current invertor with an rhigh and cap_cmim low-pass, sourcing If |
-| foyrms_mirror | NMOS unit group: 40 If to IRMS and IDIV2, 20 If to IDIV, floor f on IDIV and 2f on IDIV2, and 40 and 20 crest units more on IDIV2 and IDIV |
-| foyrms_pdown | enable buffer and its OFF line, power-down switches, and the crest decode with its line switches |
+| cell | function | drawn | size (um) | area (um2) |
+|---|---|---|---|---|
+| foyrms_v2gen | the divisor turnaround (the V2 stack's current source), the biases from I0, the divisor offset, 3 pF on V2, the remainder diode's follower with its compensation, and the remainder keep-alive with its crest units | yes | 278.4 x 188.0 | 52350 |
+| foyrms_sqdiv | complementary common-gate input stage with its two mirrors, constant-sum pair, V2 stack, M3 and its cascode, cascoded summing mirror, remainder diode and its 1:11 copy out of F, and the crest units of both | yes | 185.3 x 340.2 | 63037 |
+| foyrms_lpf | PMOS current invertor with an rhigh and cap_cmim low-pass, sourcing If | yes | 225.1 x 552.2 | 124289 |
+| foyrms_mirror | NMOS unit group: 40 If to IRMS and IDIV2, 20 If to IDIV, floor f on IDIV and 2f on IDIV2, and 40 and 20 crest units more on IDIV2 and IDIV | yes | 350.1 x 140.7 | 49267 |
+| foyrms_pdown | enable buffer and its OFF line, power-down switches, and the crest decode with its line switches | yes | 28.2 x 48.2 | 1357 |
 
 | pin | direction | range | testbench drive or load |
 |---|---|---|---|
@@ -45,12 +45,16 @@ filter pole for slow inputs.
 
 The top level is spice/foyrms.spice. Each block is a hand-written SPICE subcircuit in spice/, and
 each bench is a plain ngspice deck in benches/ (the headroom bench is a short Python command around
-its deck, so that its probes find the devices of the extracted core). foyrms_sqdiv holds the
-devices whose ratios set the remainder S - IDIV2 inside the core, and it is drawn by
-layout/foyrms_sqdiv.py in common-centroid arrays with dummies, three isolated p-wells (M2, S2 and
-M3C, each with its bulk on its source) and a tie strip under every row. The 2:1 of IDIV2 to IDIV
-(foyrms_mirror) and the turnaround XPT:XPG (foyrms_v2gen) also set the remainder and are not drawn
-yet. The other four blocks are schematics with estimated wire loads between them.
+its deck, so that its probes find the devices of the blocks as extracted). Every block is drawn
+by its own short script in layout/, on the drawing primitives of layout/primitives.py, with its
+ratio devices in common-centroid arrays with dummies and a tie strip under every row. The core
+holds three isolated p-wells (M2, S2 and M3C, each with its bulk on its source), and the output and
+feedback mirror one for each of its four cascode groups. The other ratios that set the remainder
+are drawn in their blocks: IDIV2's units interleaved with IDIV's in the mirror, and XPT and XPG in
+rows that read the same both ways in the V2 generator. Each drawn block has its own configuration,
+signoff/foyrms_BLOCK.toml, with its locked row judged on its own extraction. The loop of
+signoff/foyrms.toml runs the core extracted and, until the next step, the other four blocks on
+their schematics with estimated wire loads between blocks.
 
 The core works in moderate inversion at small divisors, where its quadratic gain runs high. Two
 corrections take most of that out, and both vanish at zero input. The quotient copy is 1:11, one
@@ -181,6 +185,21 @@ instances. Our own measurement of the kit's rules (`make kit-rules`) puts every 
 16.50 um of a tie (LU.b asks for 20 um), and the core has no metal line wide enough for the
 wide-line spacing rules.
 
+The other four blocks are signed off on their own extractions in their own configurations, with
+the rest of the loop on schematics (`signoff run signoff/foyrms_BLOCK.toml`):
+
+| block | row | limit | typical | slow_cold | fast_hot | verdict |
+|---|---|---|---|---|---|---|
+| foyrms_mirror | floor on IDIV, no filter output | at most 100 nA | 29.95 nA | 29.57 nA | 30.52 nA | OPEN: LVS through the stand-in (4 isolated wells) |
+| foyrms_v2gen | saturation margin at 40 uA rms | at least 150 mV | | 166.6 mV | | PASS |
+| foyrms_lpf | filter pole | 1 to 3 kHz | 1686 Hz | 1160 Hz | 2539 Hz | PASS |
+| foyrms_pdown | power-down supply current | at most 200 nA | | | 35.8 nA | PASS |
+
+Each has no DRC error in the kit's deck as signoff runs it, and `make kit-rules` puts every N+ area
+within 10.50, 9.35, 10.50 and 4.50 um of a tie in the mirror, the V2 generator, the filter and
+power-down. The wide-line spaces it finds are 3.0 um beside the V2 generator's Metal5 plates and
+none elsewhere.
+
 ## Release
 
 `signoff run --release` cannot pass on either configuration while these stand in signoff/pending:
@@ -193,8 +212,10 @@ wide-line spacing rules.
   moves with temperature. Such a row may stand at a release.
 - The LVS of the drawn core, which the sign-off cannot run on a schematic with the kit's isolbox
   (a 'tool:' row; `make lvs-standin` stands in). A 'tool:' row may not stand at a release.
-- The four blocks not drawn yet, each with its own locked row and configuration to come, and the
-  macro's top cell.
+- The LVS of the output and feedback mirror, for the same reason (a 'tool:' row, with the same
+  stand-in).
+- The whole loop on all five extracted blocks, the equal well walls of M2 and S2 in the core, and
+  the macro's top cell.
 
 A whole `.ci/run` on a fresh clone with an empty HOME (tests, model, layout, extraction, LVS
 stand-in, kit-rule figures and both sign-offs) took 14 min 30 s on 8 cores, and ended with SIGNOFF

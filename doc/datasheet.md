@@ -381,6 +381,20 @@ schematic's form, with the isolated wells added by layout/extract_isolbox.py. `m
 matches the layout against a twin schematic without the isolbox lines and counts three isolated
 wells against three isolbox instances. Our own measurement of the kit's rules (`make kit-rules`)
 puts every N+ area within 16.50 um of a tie, against 20 um for LU.b, and finds no metal line wide
-enough for the wide-line spacing rules. The other four blocks
-are schematics with estimated wire loads, so the 2:1 of IDIV2 to IDIV and the turnaround XPT:XPG,
-which also set the remainder, are not protected by a drawn layout yet.
+enough for the wide-line spacing rules.
+
+![The five blocks, each as drawn: the core, the output and feedback mirror, the V2 generator, the filter and power-down](foyrms_blocks_layout.png)
+
+The other four blocks are drawn the same way, each by its own script (`make layout-png` places them
+side by side for the picture above, which is no top cell). The output and feedback mirror is an
+array of 11 rows of unit slots that mirror about the reference unit, with IDIV2's units on both
+sides of each IDIV unit and every unit's current running the same way, and each cascode group in
+its own isolated p-well above the array. The V2 generator holds XPT and XPG in five rows that read
+the same both ways, the Ic stacks beside the I0 diode, the keep-alive units around their returns,
+and its three MIM capacitors beside the transistors. The filter is its 18 MIM devices in a 3 by 6
+array above the constant-sum invertor, the subtract mirror and the rhigh serpentine, and power-down
+is two NMOS rows and one PMOS row. Each signs off on its own extraction: the mirror's floor reads
+29.6 to 30.5 nA (at most 100 nA), the V2 generator's headroom 166.6 mV at slow_cold, the filter's
+pole 1160 to 2539 Hz, and power-down 35.8 nA at fast_hot. The loop of the results above still runs
+these four on their schematics with estimated wire loads, so the whole loop on extracted blocks is
+the next step.
