@@ -6,7 +6,8 @@ FoyRMS is a hard macro on IHP SG13G2 that returns the true RMS of a bipolar sens
 is a square of their difference. With the divisor subtracted twice this forms a squarer/divider,
 which we close as an implicit RMS loop whose divisor is the filtered output. Because every
 square-law cell is biased by currents, K and VT drop out of the result to first order. With EN low
-no branch conducts, and the macro wakes within 3 ms.
+no branch conducts, and the macro wakes within 3 ms. A common-gate input stage keeps the pin's
+capacitance off the squarer, so a converter's current at 1 MHz still reads within 5%.
 
 Two options go beyond the specification. CREST high selects a crest mode, in which the divisor is
 the whole output rather than half of it, so pulses up to three times the RMS stay inside the
@@ -217,12 +218,13 @@ none elsewhere.
 - The whole loop on all five extracted blocks, the equal well walls of M2 and S2 in the core, and
   the macro's top cell.
 
-A whole `.ci/run` on a fresh clone with an empty HOME (tests, model, layout, extraction, LVS
-stand-in, kit-rule figures and both sign-offs) took 14 min 30 s on 8 cores, and ended with SIGNOFF
-OPEN on both configurations: 18 of the 19 binding rows met (loop_fast among them), dc_transfer open
-as out of reach, and every planted fault caught. The merged fingers of the extracted core took the
-loop benches to about a quarter of their former time, which pays for loop_fast's nine 1 MHz runs
-and model_check's 1 MHz point.
+A whole `.ci/run` on a fresh clone with an empty HOME (tests, model, the five layouts, their
+extractions, the two LVS stand-ins, kit-rule figures and the six sign-offs) took 15 min 58 s on 8
+cores. It ended with SIGNOFF OPEN on signoff/foyrms.toml (18 of the 19 binding rows met,
+loop_fast among them, dc_transfer open as out of reach), on the core and on the mirror (their LVS
+'tool:' rows), and SIGNOFF PASS on the V2 generator, the filter and power-down, with every planted
+fault caught. The merged fingers of the extracted core took the loop benches to about a quarter of
+their former time, which pays for loop_fast's nine 1 MHz runs and model_check's 1 MHz point.
 
 ## Running it
 
