@@ -455,8 +455,9 @@ are from this landing with the core extracted, unless a row says schematic.
        headroom at the 57 uA peak (design failures, "Input stage: cascoded mirrors out of
        headroom", and "Mismatch row missed with the shorter segments").
      - rms_mismatch with its 30 seeds; the mismatch split with the stage in (the stage's mirrors
-       0.33%, its bias and common gates 0.002%, the pair and M3 0.52%, the V2 stack 0.42%,
-       schematic, 30 seeds each, run before the summing mirror and remainder grew); local_loops.
+       0.33%, its bias and common gates 0.002%, the pair and M3 0.52%, the V2 stack 0.42%, and
+       after they grew the summing mirror 0.39% and the remainder diode and copy 0.49%, schematic,
+       30 seeds each); rms_mismatch at 1.12% on the extracted core; local_loops.
    * - B5
      - A change to the core that is not drawn in the same landing leaves CI judging a stale core.
      - Met rows fail, or CI stops.

@@ -444,4 +444,7 @@ larger gate capacitance on PSUM costs nothing at 1 MHz.
 The remainder diode's larger gate cut the phase margin of its local loop to 43.6 degrees at
 fast_hot, 40 uA rms (local_loops, against 45), because CFF then divides QG by less. CFF went from
 2.4 to 4.8 pF, again about the gate load of XQ and XQO, and local_loops reads 55.3 degrees and
-17.0 dB at worst. With both changes the extracted core's 30 seeds read 1.12%.
+17.0 dB at worst. With both changes the extracted core's 30 seeds read 1.12%. Split again
+(`python3 benches/mismatch_split.py 30 -j 6 "summing mirror" "remainder diode and copy"`,
+schematic), the summing mirror gives 0.39% (0.72% before) and the remainder diode and its copy
+0.49% (0.56% before).
