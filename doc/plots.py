@@ -187,7 +187,6 @@ def highest_holding_frequency(frequencies, errors):
 
 def lowest_passing_frequency(frequencies, errors):
     """Frequency above which |error| stays within the limit, interpolated on a log axis."""
-    frequencies, errors = [list(values) for values in zip(*[(f, e) for f, e in zip(frequencies, errors) if f <= 1e5])]
     magnitude = np.abs(errors)
     outside = np.flatnonzero(magnitude > LIMIT_PCT)
     if outside.size == 0:
@@ -399,7 +398,9 @@ def main():
             figures.append((f"model_error_pct_{corner}_{level:g}u", error))
         for level, error in zip(TRANSISTOR_LEVELS_UA, transistor_errors[corner]):
             figures.append((f"transistor_error_pct_{corner}_{level}u", error))
-    figures.append(("model_within_5pct_above_hz", lowest_passing_frequency(FREQUENCIES, frequency_errors)))
+    # the lower edge, searched up to 100 kHz, below the upper edge
+    lower = [(frequency, error) for frequency, error in zip(FREQUENCIES, frequency_errors) if frequency <= 1e5]
+    figures.append(("model_within_5pct_above_hz", lowest_passing_frequency(*[list(values) for values in zip(*lower)])))
     figures.append(("model_cavg_within_5pct_above_hz", lowest_passing_frequency(CAVG_FREQUENCIES, cavg_errors)))
     # the upper edge, searched from 10 kHz, where the low-frequency edge is well behind
     upper = [(frequency, error) for frequency, error in zip(FREQUENCIES, frequency_errors) if frequency >= 1e4]

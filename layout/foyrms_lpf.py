@@ -6,10 +6,8 @@ import pathlib
 import re
 import sys
 
-import gdstk
-
-from primitives import (CONT, GATPOLY, METAL1, METAL3, NWELL, PSD, THICKOX, VIA2, VIA_SIZE, Drawing, alternate, dummy,
-                        group, island, snap)
+from primitives import (CONT, GATPOLY, METAL1, METAL3, NWELL, PSD, VIA2, VIA_SIZE, Drawing, alternate, dummy, group,
+                        island, snap, write_gds)
 import primitives
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -288,8 +286,7 @@ def build():
     y = draw.channel(rising, top)
 
     # thick gate oxide over every MOS row
-    box = draw.cell.bounding_box()
-    draw.rect(THICKOX, box[0][0] - 0.6, box[0][1] - 0.6, box[1][0] + 0.6, box[1][1] + 0.6)
+    draw.thick_oxide()
 
     # rhigh row over a substrate tie, clear of the oxide (TGO.b) and of the tie's pSD (EXT.c)
     y = snap(y + 1.0)
@@ -323,12 +320,7 @@ def build():
 
 def main():
     cell = build()
-    library = gdstk.Library(CELL, unit=1e-6, precision=1e-9)
-    library.add(cell)
-    OUT.parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(OUT)
-    (x0, y0), (x1, y1) = cell.bounding_box()
-    print(f"{OUT.relative_to(ROOT)}: {CELL}, {x1 - x0:.2f} x {y1 - y0:.2f} um, {(x1 - x0) * (y1 - y0):.0f} um2")
+    write_gds(cell, OUT, ROOT)
 
 
 if __name__ == "__main__":

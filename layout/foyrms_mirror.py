@@ -6,8 +6,8 @@ import sys
 
 import gdstk
 
-from primitives import (ACTIV, CONT, CONT_SIZE, GRID, M1_W, METAL1, NBL_INSET, NBULAY, NWELL, RING, TEXT, THICKOX,
-                        WALL, Drawing, alternate, band_height, dummy, group, island, snap)
+from primitives import (ACTIV, CONT, CONT_SIZE, GRID, M1_W, METAL1, NBL_INSET, NBULAY, NWELL, RING, TEXT, WALL,
+                        Drawing, alternate, band_height, dummy, group, island, snap, write_gds)
 import primitives
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -214,19 +214,13 @@ def build():
     draw.wire(centre)
 
     # thick gate oxide over the whole block
-    box = draw.cell.bounding_box()
-    draw.rect(THICKOX, box[0][0] - 0.6, box[0][1] - 0.6, box[1][0] + 0.6, box[1][1] + 0.6)
+    draw.thick_oxide()
     return draw.cell, offsets
 
 
 def main():
     cell, (units, floors) = build()
-    library = gdstk.Library(CELL, unit=1e-6, precision=1e-9)
-    library.add(cell)
-    OUT.parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(OUT)
-    (x0, y0), (x1, y1) = cell.bounding_box()
-    print(f"{OUT.relative_to(ROOT)}: {CELL}, {x1 - x0:.2f} x {y1 - y0:.2f} um")
+    write_gds(cell, OUT, ROOT)
     print(f"centroid offsets: unit groups {units:.3f} um, floor units {floors:.3f} um")
 
 

@@ -3,9 +3,7 @@
 
 import pathlib
 
-import gdstk
-
-from primitives import NWELL, THICKOX, WELL_SPACE, Drawing, alternate, group, island, snap
+from primitives import Drawing, group, island, snap, write_gds
 import primitives
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -95,31 +93,19 @@ def build():
         y = draw.channel(rising, top)
 
     # one NWell over both PMOS rows and their channels
-    y = snap(y + WELL_SPACE + 0.1)
-    bottom = y - WELL_SPACE - 0.08
-    for band in pmos:
-        rising, top = draw.band(band, y)
-        y = draw.channel(rising, top)
-    groups = [band["groups"][0] for band in pmos]
-    draw.rect(NWELL, min(g["x0"] for g in groups) - 0.7, bottom, max(g["x1"] for g in groups) + 0.7, y)
+    draw.nwell_rows(pmos, y)
 
     # trunks over the middle of the widest row
     widest = max((band["groups"][0] for band in nmos + pmos), key=lambda g: g["x1"] - g["x0"])
     draw.wire(snap((widest["x0"] + widest["x1"]) / 2))
 
-    box = draw.cell.bounding_box()
-    draw.rect(THICKOX, box[0][0] - 0.6, box[0][1] - 0.6, box[1][0] + 0.6, box[1][1] + 0.6)
+    draw.thick_oxide()
     return draw.cell
 
 
 def main():
     cell = build()
-    library = gdstk.Library(CELL, unit=1e-6, precision=1e-9)
-    library.add(cell)
-    OUT.parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(OUT)
-    (x0, y0), (x1, y1) = cell.bounding_box()
-    print(f"{OUT.relative_to(ROOT)}: {CELL}, {x1 - x0:.2f} x {y1 - y0:.2f} um, {(x1 - x0) * (y1 - y0):.0f} um2")
+    write_gds(cell, OUT, ROOT)
 
 
 if __name__ == "__main__":

@@ -7,9 +7,9 @@ import sys
 
 import gdstk
 
-from primitives import (ACTIV, BRIDGE, CONT, CONT_SIZE, GRID, ISLAND_GAP, M1_W, METAL1, NBL_INSET, NBULAY, NWELL, PWELL_GAP, RING,
-                        TEXT, THICKOX, WALL, WELL_SPACE, Drawing, alternate, band_height, centred, dummy, group, island,
-                        mirror_pair, row_height, snap)
+from primitives import (ACTIV, BRIDGE, CONT, CONT_SIZE, GRID, ISLAND_GAP, M1_W, METAL1, NBL_INSET, NBULAY, NWELL,
+                        PWELL_GAP, RING, TEXT, WALL, WELL_SPACE, Drawing, alternate, band_height, centred, dummy,
+                        group, island, mirror_pair, row_height, snap, write_gds)
 import primitives
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -297,30 +297,18 @@ def build():
     end = draw.channel(rising, top)
 
     # stage PMOS row, mirror and its cascodes in one NWell, 2 um above the source wells (NW.b1)
-    y = snap(max(end, top + 0.1 + 2.0) + WELL_SPACE + 0.1)
-    bottom = y - WELL_SPACE - 0.08
-    for band in mirror:
-        rising, top = draw.band(band, y)
-        y = draw.channel(rising, top)
-    groups = [band["groups"][0] for band in mirror]
-    draw.rect(NWELL, min(g["x0"] for g in groups) - 0.7, bottom, max(g["x1"] for g in groups) + 0.7, y)
+    draw.nwell_rows(mirror, max(end, top + 0.1 + 2.0))
 
     draw.wire(snap(region[0] - 1.0))
 
     # thick gate oxide over the whole core
-    box = draw.cell.bounding_box()
-    draw.rect(THICKOX, box[0][0] - 0.6, box[0][1] - 0.6, box[1][0] + 0.6, box[1][1] + 0.6)
+    draw.thick_oxide()
     return draw.cell, offsets
 
 
 def main():
     cell, (default, crest) = build()
-    library = gdstk.Library(CELL, unit=1e-6, precision=1e-9)
-    library.add(cell)
-    OUT.parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(OUT)
-    (x0, y0), (x1, y1) = cell.bounding_box()
-    print(f"{OUT.relative_to(ROOT)}: {CELL}, {x1 - x0:.2f} x {y1 - y0:.2f} um")
+    write_gds(cell, OUT, ROOT)
     print(f"centroid offsets: XQ on XQO ({default[0]:.3f}, {default[1]:.3f}) um, "
           f"XQ and XQX on XQO and XQO2 ({crest[0]:.3f}, {crest[1]:.3f}) um")
 

@@ -6,10 +6,8 @@ import pathlib
 import re
 import sys
 
-import gdstk
-
-from primitives import (GRID, METAL1, METAL2, METAL3, NWELL, THICKOX, VIA1, VIA2, VIA_SIZE, WELL_SPACE, Drawing,
-                        alternate, dummy, group, island, row_height, snap)
+from primitives import (GRID, METAL1, METAL2, METAL3, NWELL, VIA1, VIA2, VIA_SIZE, WELL_SPACE, Drawing, alternate,
+                        dummy, group, island, row_height, snap, write_gds)
 import primitives
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -352,19 +350,13 @@ def build():
     draw.wire(snap(1.0 + primitives.TRUNK_W + (trunked - 1) * primitives.TRUNK_PITCH / 2))
 
     # thick gate oxide over the whole block
-    box = draw.cell.bounding_box()
-    draw.rect(THICKOX, box[0][0] - 0.6, box[0][1] - 0.6, box[1][0] + 0.6, box[1][1] + 0.6)
+    draw.thick_oxide()
     return draw.cell, offset
 
 
 def main():
     cell, offset = build()
-    library = gdstk.Library(CELL, unit=1e-6, precision=1e-9)
-    library.add(cell)
-    OUT.parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(OUT)
-    (x0, y0), (x1, y1) = cell.bounding_box()
-    print(f"{OUT.relative_to(ROOT)}: {CELL}, {x1 - x0:.2f} x {y1 - y0:.2f} um")
+    write_gds(cell, OUT, ROOT)
     print(f"largest centroid offset of the matched sets: {offset:.3f} um")
 
 

@@ -6,7 +6,6 @@
 
 import json
 import subprocess
-import sys
 
 from extract_isolbox import CELL, ROOT, SCHEMATIC, fail, isolated_wells, isolbox_lines, write_twin
 

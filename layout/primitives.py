@@ -224,6 +224,22 @@ class Drawing:
             self.tracks.setdefault((self.channels, net), [ys[net], []])[1].append(x)
         return bottom + channel_height(len(nets))
 
+    def nwell_rows(self, bands, y):
+        """PMOS rows from y upward, each with its channel, in one NWell; returns the top of the last channel."""
+        y = snap(y + WELL_SPACE + 0.1)
+        bottom = y - WELL_SPACE - 0.08
+        for band in bands:
+            rising, top = self.band(band, y)
+            y = self.channel(rising, top)
+        groups = [band["groups"][0] for band in bands]
+        self.rect(NWELL, min(g["x0"] for g in groups) - 0.7, bottom, max(g["x1"] for g in groups) + 0.7, y)
+        return y
+
+    def thick_oxide(self):
+        """ThickGateOx 0.6 um beyond everything drawn so far."""
+        (x0, y0), (x1, y1) = self.cell.bounding_box()
+        self.rect(THICKOX, x0 - 0.6, y0 - 0.6, x1 + 0.6, y1 + 0.6)
+
     def wire(self, centre):
         """M2 tracks, and an M3 trunk for every net whose tracks lie in more than one channel."""
         spread = {}
@@ -250,3 +266,13 @@ class Drawing:
             sys.exit(f"ports without a track: {' '.join(sorted(missing))}")
 
 
+
+
+def write_gds(cell, path, root):
+    """Write one block's cell and print its size."""
+    library = gdstk.Library(cell.name, unit=1e-6, precision=1e-9)
+    library.add(cell)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(path)
+    (x0, y0), (x1, y1) = cell.bounding_box()
+    print(f"{path.relative_to(root)}: {cell.name}, {x1 - x0:.2f} x {y1 - y0:.2f} um, {(x1 - x0) * (y1 - y0):.0f} um2")
