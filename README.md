@@ -118,7 +118,10 @@ its isolated wells added by layout/extract_isolbox.py, and the other four blocks
 with estimated wire loads. signoff labels every row of the models configuration "on the
 schematic", because four of the five blocks are. The model rows run the Verilog-A model on
 parameters fitted to block runs at the same corner. CREST is low and CAVG open in every row of
-the specification. The datasheet (doc/datasheet.md) adds the plots and the known limits.
+the specification. Every figure is for devices without mismatch, except the mismatch sigma row.
+Mismatch spreads them on a chip: the zero-input output exceeds 200 nA on some samples at every
+corner, most often at fast_hot, and at 4 uA rms the reading can leave 5%. The datasheet
+(doc/datasheet.md) adds the plots and the known limits.
 
 | row | limit | typical | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|
@@ -168,8 +171,7 @@ shorter constant-sum segments weighs most, and low at slow_cold and 20 uA rms. P
 high with CAVG open, because the filter pole near 1.7 kHz lets the divisor sag between pulses
 100 us apart. With 1 nF on CAVG they read within 5% at typical and fast_hot, and 6.3 to 6.5% low at
 slow_cold. The crest mode's zero-input output is about twice the default mode's, 323 nA at
-fast_hot. These misses are recorded in signoff/pending, and the mismatch sigma in crest mode is in
-the datasheet.
+fast_hot. These misses are recorded in signoff/pending.
 
 All three planted faults are caught in the sign-off: IDIV2 without its doubled floor by
 startup_zero, one unit too many in the IDIV branch of the output mirror by rms_typical, and the

@@ -136,7 +136,10 @@ parameters fitted to block runs at the same corner).
 The extracted figures and the rows' model figures come from the whole `signoff run
 signoff/foyrms.toml` of a `.ci/run` on a fresh clone (the mismatch row with its 30 seeds). The
 model's 10 kHz figures at each level come from `make datasheet`, on parameters fitted at the same
-corner. CAVG is open and CREST low unless a row says otherwise.
+corner. CAVG is open and CREST low unless a row says otherwise. Every figure is for devices
+without mismatch, except the mismatch sigma row. Mismatch spreads them on a chip: the zero-input
+output exceeds 200 nA on some samples at every corner, most often at fast_hot, and at 4 uA rms the
+reading can leave 5%.
 
 | row | limit | view | typical | slow_cold | fast_hot |
 |---|---|---|---|---|---|
@@ -287,6 +290,10 @@ no fixed correction meets the row. The loop hides much of it, because the diviso
 subtraction come from the same mirror, so the RMS error stays within 2.7% at every corner. The row
 stands out of reach untrimmed, and the three DC transfer attempt records hold the runs and the
 analysis.
+
+The corner figures in Results are for devices without mismatch, and on a chip mismatch spreads
+them: the zero-input output exceeds 200 nA on some samples at every corner, most often at fast_hot,
+and at 4 uA rms the reading can leave 5%.
 
 Below 4 uA rms, outside the specified range, the output reads lower and lower: the model gives
 -3.2% at 2 uA rms at typical and -7.3% at slow_cold, still within the 10% of the stretch row.
